@@ -1,0 +1,83 @@
+* ----------------------------------------------------------------------------
+* hutcal_top.inc    HUTCAL with its search logic, supply ramp and reset
+* ----------------------------------------------------------------------------
+
+.include circuits/hutcal_core.spice
+
+* ============================================================================
+* Timing
+* ============================================================================
+
+* VDD ramps from zero in 20 us; RST_N is released on the first CLK falling
+* edge 50 us after VDD reaches the 1.08 V minimum.
+.param t_ramp = 20u
+.param t_min  = {t_ramp*1.08/vdd}
+.param t_rel  = {ceil((t_min+50u)/1u)*1u}
+.param trim_code = 8
+
+* ============================================================================
+* Supplies, bias and clock
+* ============================================================================
+
+Vsup    vsup  0     pwl(0 0 {t_ramp} {vdd})
+Rsup    vsup  vdd   0.5
+Cdec    vdd   0     100p
+
+* 1 uA from outside, with the source's own leakage and pin capacitance
+Vibm    ibs   ibias 0
+Ibias   vsup  ibs   1u
+Ribias  ibs   0     100Meg
+Cibias  ibs   0     1p
+
+* 1 MHz, 50 %, 2 ns edges, falling on whole microseconds
+Vclk    clks  0     pulse(0 {vdd} 0.5u 2n 2n 0.498u 1u)
+Rclk    clks  clk   100
+
+Vrst    rsts  0     pwl(0 0 {t_rel} 0 {t_rel+2n} {vdd})
+Rrst    rsts  rst_n 100
+
+* static batch trim from tie pins
+Vtrim0  trs0  0     {vdd*(floor(trim_code/1)-2*floor(trim_code/2))}
+Vtrim1  trs1  0     {vdd*(floor(trim_code/2)-2*floor(trim_code/4))}
+Vtrim2  trs2  0     {vdd*(floor(trim_code/4)-2*floor(trim_code/8))}
+Vtrim3  trs3  0     {vdd*(floor(trim_code/8)-2*floor(trim_code/16))}
+Rtrim0  trs0  trim0 1k
+Rtrim1  trs1  trim1 1k
+Rtrim2  trs2  trim2 1k
+Rtrim3  trs3  trim3 1k
+
+* ============================================================================
+* Search logic, co-simulated in Icarus
+* ============================================================================
+
+.model logic_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/search_logic.vvp"]
+.model to_digital  adc_bridge(in_low={vdd/2} in_high={vdd/2})
+.model to_analog   dac_bridge(out_low=0 out_high={vdd} t_rise=0.5n t_fall=0.5n)
+
+Aindig  [clk rst_n bit] [d_clk d_rst_n d_bit] to_digital
+Alogic  [d_clk d_rst_n d_bit] [d_search d_short d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_ready] logic_model
+Aoutan  [d_search d_short d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_ready]
++       [l_search l_short l_c6 l_c5 l_c4 l_c3 l_c2 l_c1 l_c0 l_ready] to_analog
+
+* kit buffers between the logic and the core's switch drivers
+Xbs     search  l_search vdd 0  sg13g2_buf_2
+Xbsh    short   l_short  vdd 0  sg13g2_buf_2
+Xb6     code6   l_c6     vdd 0  sg13g2_buf_1
+Xb5     code5   l_c5     vdd 0  sg13g2_buf_1
+Xb4     code4   l_c4     vdd 0  sg13g2_buf_1
+Xb3     code3   l_c3     vdd 0  sg13g2_buf_1
+Xb2     code2   l_c2     vdd 0  sg13g2_buf_1
+Xb1     code1   l_c1     vdd 0  sg13g2_buf_1
+Xb0     code0   l_c0     vdd 0  sg13g2_buf_1
+Xbr     ready   l_ready  vdd 0  sg13g2_buf_1
+
+* ============================================================================
+* Core and output pad load
+* ============================================================================
+
+Xcore   vdd 0 ibias clk trim0 trim1 trim2 trim3 search short
++       code0 code1 code2 code3 code4 code5 code6 bit  hutcal_core
+
+Xbout   bitstream bit vdd 0  sg13g2_buf_2
+Cpad    bitstream 0   200f
+Cready  ready     0   200f
