@@ -29,9 +29,11 @@ Ibias   vsup  ibs   1u
 Ribias  ibs   0     100Meg
 Cibias  ibs   0     1p
 
-* 1 MHz, 50 %, 2 ns edges, falling on whole microseconds
+* 1 MHz, 50 %, falling on whole microseconds, through a kit buffer on the
+* same supply, so the clock follows the ramp
 Vclk    clks  0     pulse(0 {vdd} 0.5u 2n 2n 0.498u 1u)
-Rclk    clks  clk   100
+Rclk    clks  clkr  1k
+Xclkdrv clk   clkr  vdd 0  sg13g2_buf_4
 
 Vrst    rsts  0     pwl(0 0 {t_rel} 0 {t_rel+2n} {vdd})
 Rrst    rsts  rst_n 100

@@ -1,0 +1,214 @@
+# ----------------------------------------------------------------------------
+# sweep.py    recorded search sweeps: planted offsets and trim codes
+# ----------------------------------------------------------------------------
+"""Runs the start-up search bench over planted input offsets or bridge trim
+codes through `signoff sim`, and writes the results as a reStructuredText
+table.
+
+    python3 benches/sweep.py search-offsets --out doc/search_offsets.rst
+    python3 benches/sweep.py search-trim-codes --out doc/search_trim_codes.rst
+
+The planted offset is a voltage source in series with the first opamp's
+positive input. It lives only in a copy of the core written to build/sweeps/,
+never in circuits/.
+"""
+
+import argparse
+import datetime
+import os
+import re
+import subprocess
+import sys
+
+ROOT    = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+WORK    = os.path.join(ROOT, "build", "sweeps")
+CORNERS = ["typical", "slow_cold", "fast_hot"]
+OFFSETS = [1.0, -1.0, 2.0, -2.0, 3.9, -3.9]
+
+CONFIG = """\
+include = "signoff/hutcal.limits.toml"
+name    = "sweeps"
+
+[library]
+cells     = {cells}
+schematic = "circuits/{{cell}}.spice"
+
+[spice]
+options = "method=gear reltol=1e-4"
+
+[[bench]]
+name    = "{bench}"
+deck    = "build/sweeps/{bench}.sp"
+post    = "python3 benches/measure.py search"
+minutes = 15
+"""
+
+
+class SweepError(Exception):
+    pass
+
+
+# ============================================================================
+# Planted copies
+# ============================================================================
+
+def library_cells():
+    text = open(os.path.join(ROOT, "signoff", "hutcal.toml")).read()
+    match = re.search(r"^cells\s*=\s*(\[[^\]]*\])", text, re.MULTILINE)
+    if not match:
+        raise SweepError("no [library] cells in signoff/hutcal.toml")
+    return match.group(1)
+
+
+def planted_core():
+    """hutcal_core with a source between the bridge's P output and the first
+    integrator's P input."""
+    text = open(os.path.join(ROOT, "circuits", "hutcal_core.spice")).read()
+    pattern = r"^(Xint1\s+vdd\s+vss\s+ib_op1\s+ib_trim\s+)vgp(\s)"
+    text, count = re.subn(pattern, r"\1vgp_op\2", text, flags=re.MULTILINE)
+    if count != 1:
+        raise SweepError("could not find the first integrator's P input in hutcal_core")
+    text = text.replace(".ends hutcal_core", "Vplant  vgp_op vgp  {vplant}\n.ends hutcal_core")
+    text = text.replace(".subckt hutcal_core", ".param vplant = 0\n.subckt hutcal_core")
+    return text
+
+
+def write_bench(bench, planted):
+    os.makedirs(WORK, exist_ok=True)
+    top = open(os.path.join(ROOT, "benches", "hutcal_top.inc")).read()
+    deck = open(os.path.join(ROOT, "benches", "search.sp")).read()
+    if planted:
+        with open(os.path.join(WORK, "planted_core.spice"), "w") as handle:
+            handle.write(planted_core())
+        top = top.replace(".include circuits/hutcal_core.spice", ".include build/sweeps/planted_core.spice")
+    with open(os.path.join(WORK, f"{bench}_top.inc"), "w") as handle:
+        handle.write(top)
+    deck = deck.replace(".include benches/hutcal_top.inc", f".include build/sweeps/{bench}_top.inc")
+    with open(os.path.join(WORK, f"{bench}.sp"), "w") as handle:
+        handle.write(deck)
+    with open(os.path.join(WORK, "sweeps.toml"), "w") as handle:
+        handle.write(CONFIG.format(cells=library_cells(), bench=bench))
+
+
+# ============================================================================
+# Runs
+# ============================================================================
+
+def run(bench, corners, parameter, values, cores):
+    """Runs every corner and value; returns the figures of each run, keyed by
+    (corner, value), as the bench's measurement printed them."""
+    out = os.path.join(WORK, "out")
+    command = ["signoff", "sim", "build/sweeps/sweeps.toml", bench,
+               "--corner", ",".join(corners), "--at", f"{parameter}={','.join(values)}",
+               "-j", str(cores), "--out", out]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    sys.stdout.write(result.stdout)
+    sys.stderr.write(result.stderr)
+    figures = {}
+    for corner in corners:
+        for value in values:
+            path = os.path.join(out, "spec", bench, f"{corner}_{parameter}_{value}", "post.log")
+            if not os.path.exists(path):
+                raise SweepError(f"no measurement at {path}")
+            found = dict(re.findall(r"^(\w+) = (\S+)$", open(path).read(), re.MULTILINE))
+            if not found:
+                raise SweepError(f"no figures in {path}")
+            figures[corner, value] = {name: float(number) for name, number in found.items()}
+    return figures, " ".join(command[:-2])
+
+
+def pick(figures, corner, value, name):
+    try:
+        return figures[corner, value][name]
+    except KeyError:
+        raise SweepError(f"no {name} at {corner}, {value}") from None
+
+
+# ============================================================================
+# Reports
+# ============================================================================
+
+def header(title, command):
+    stamp = datetime.date.today().isoformat()
+    return [title, "=" * len(title), "",
+            f"Generated by benches/sweep.py on {stamp} from the schematic, with `{command}`.", ""]
+
+
+def search_offsets(out, cores):
+    write_bench("search_planted", planted=True)
+    values = [f"{offset}m" for offset in OFFSETS]
+    rows, command = run("search_planted", CORNERS, "vplant", values, cores)
+
+    lines = header("Search against planted input offsets", command)
+    lines += ["Each run plants an offset in series with the first opamp's positive input, runs the",
+              "start-up search and measures the residual in the conversion set-up. The step is the",
+              "code span between the +3.9 mV and -3.9 mV runs divided into their 7.8 mV, and the",
+              "range is 64 steps either way.", "",
+              ".. list-table::", "   :header-rows: 1", "",
+              "   * - Corner", "     - Planted (mV)", "     - Code", "     - Residual (uV)", "     - Cycles"]
+    summary = []
+    for corner in CORNERS:
+        codes = {}
+        for offset, value in zip(OFFSETS, values):
+            code = pick(rows, corner, value, "code")
+            residual = pick(rows, corner, value, "offset_uv")
+            cycles = pick(rows, corner, value, "cycles")
+            codes[offset] = code
+            lines += [f"   * - {corner}", f"     - {offset:+.1f}", f"     - {code:.0f}",
+                      f"     - {residual:+.1f}", f"     - {cycles:.1f}"]
+        span = codes[-3.9] - codes[3.9]
+        step = 7.8e3 / span if span > 0 else float("nan")
+        summary.append((corner, step, 64 * step / 1e3))
+    lines += ["", "The trim step and range found this way are listed below.", "",
+              ".. list-table::", "   :header-rows: 1", "",
+              "   * - Corner", "     - Step (uV)", "     - Range (mV)"]
+    for corner, step, span in summary:
+        lines += [f"   * - {corner}", f"     - {step:.1f}", f"     - +-{span:.2f}"]
+    write(out, lines)
+
+
+def search_trim_codes(out, cores):
+    write_bench("search_trim", planted=False)
+    rows, command = run("search_trim", ["fast_hot"], "trim_code", ["0", "15"], cores)
+    lines = header("Search at the bridge's trim codes", command)
+    lines += ["The search ties both opamp inputs to one Kelvin contact on the tap short, which",
+              "carries the bridge's imbalance current. Codes 0 and 15 give the largest imbalance",
+              "either way, so equal found codes show that the short puts no voltage between the inputs.", "",
+              ".. list-table::", "   :header-rows: 1", "",
+              "   * - Trim code", "     - Found code", "     - Residual (uV)", "     - Cycles"]
+    found = []
+    for trim in ("0", "15"):
+        code = pick(rows, "fast_hot", trim, "code")
+        found.append(code)
+        lines += [f"   * - {trim}", f"     - {code:.0f}",
+                  f"     - {pick(rows, 'fast_hot', trim, 'offset_uv'):+.1f}",
+                  f"     - {pick(rows, 'fast_hot', trim, 'cycles'):.1f}"]
+    lines += ["", f"The found codes differ by {abs(found[0] - found[1]):.0f}."]
+    write(out, lines)
+
+
+def write(out, lines):
+    with open(os.path.join(ROOT, out), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    print(f"wrote {out}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="recorded search sweeps")
+    parser.add_argument("sweep", choices=["search-offsets", "search-trim-codes"])
+    parser.add_argument("--out", required=True)
+    parser.add_argument("-j", "--cores", type=int, default=6)
+    args = parser.parse_args(argv)
+    try:
+        if args.sweep == "search-offsets":
+            search_offsets(args.out, args.cores)
+        else:
+            search_trim_codes(args.out, args.cores)
+    except SweepError as error:
+        print(f"sweep.py: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
