@@ -9,7 +9,7 @@ CORNERS  := typical slow_cold fast_hot
 
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl sim check test loop sizing search-offsets search-trim-codes clean
+.PHONY: all rtl sim record check test loop sizing search-offsets search-trim-codes clean
 
 all: rtl
 
@@ -29,7 +29,12 @@ build/rtl/search_logic.vvp: rtl/search_logic.sv
 
 # whole circuit at typical: bitstream mean against the resistor balance
 sim: rtl
-	$(SIGNOFF) sim signoff/hutcal.toml convert --corner typical
+	$(SIGNOFF) sim benches/long.toml convert --corner typical
+
+# whole-circuit benches without the CI cap, for the recorded figures
+record: rtl
+	$(SIGNOFF) sim benches/long.toml search --corner typical,slow_cold,fast_hot --samples 0 -j 3 --out build/record_search
+	$(SIGNOFF) sim benches/long.toml convert --corner typical --samples 0 -j 1 --out build/record_convert
 
 loop:
 	$(PYTHON) model/loop.py

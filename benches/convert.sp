@@ -31,7 +31,7 @@ set wr_vecnames
 option numdgt=9
 save v(clk) v(bit) v(ready) v(xcore.v1p) v(xcore.v1n) i(vsup) i(vibm)
 + i(vbrp) i(vbrn) i(vdacp) i(vdacn)
-tran 20n 1110u 0 50n
+tran 20n 1110u
 wrdata convert.dat v(clk) v(bit) v(ready) v(xcore.v1p) v(xcore.v1n) i(vsup) i(vibm) i(vbrp) i(vbrn) i(vdacp) i(vdacn)
 .endc
 .end

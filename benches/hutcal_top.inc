@@ -19,9 +19,11 @@
 * Supplies, bias and clock
 * ============================================================================
 
+* 2 ohm and 5 nF of board decoupling; a 50 ps supply time constant made the
+* trapezoidal integration ring at every clock edge
 Vsup    vsup  0     pwl(0 0 {t_ramp} {vdd})
-Rsup    vsup  vdd   0.5
-Cdec    vdd   0     100p
+Rsup    vsup  vdd   2
+Cdec    vdd   0     5n
 
 * 1 uA from outside, with the source's own leakage and pin capacitance
 Vibm    ibs   ibias 0
@@ -29,24 +31,20 @@ Ibias   vsup  ibs   1u
 Ribias  ibs   0     100Meg
 Cibias  ibs   0     1p
 
-* 1 MHz, 50 %, falling on whole microseconds, through a kit buffer on the
-* same supply, so the clock follows the ramp
-Vclk    clks  0     pulse(0 {vdd} 0.5u 2n 2n 0.498u 1u)
-Rclk    clks  clkr  1k
-Xclkdrv clk   clkr  vdd 0  sg13g2_buf_4
+* 1 MHz, 50 %, falling on whole microseconds, through a kit buffer. The
+* clock starts once the ramp has ended: clock edges during the ramp stopped
+* ngspice with "timestep too small" at the slow and fast corners.
+Vclk    clks  0     pulse(0 {vdd} {t_ramp+0.5u} 2n 2n 0.498u 1u)
+Xclkdrv clk   clks  vdd 0  sg13g2_buf_4
 
 Vrst    rsts  0     pwl(0 0 {t_rel} 0 {t_rel+2n} {vdd})
 Rrst    rsts  rst_n 100
 
-* static batch trim from tie pins
-Vtrim0  trs0  0     {vdd*(floor(trim_code/1)-2*floor(trim_code/2))}
-Vtrim1  trs1  0     {vdd*(floor(trim_code/2)-2*floor(trim_code/4))}
-Vtrim2  trs2  0     {vdd*(floor(trim_code/4)-2*floor(trim_code/8))}
-Vtrim3  trs3  0     {vdd*(floor(trim_code/8)-2*floor(trim_code/16))}
-Rtrim0  trs0  trim0 1k
-Rtrim1  trs1  trim1 1k
-Rtrim2  trs2  trim2 1k
-Rtrim3  trs3  trim3 1k
+* static batch trim, tied to the ramping supply
+Vtrim0  trim0 0     pwl(0 0 {t_ramp} {vdd*(floor(trim_code/1)-2*floor(trim_code/2))})
+Vtrim1  trim1 0     pwl(0 0 {t_ramp} {vdd*(floor(trim_code/2)-2*floor(trim_code/4))})
+Vtrim2  trim2 0     pwl(0 0 {t_ramp} {vdd*(floor(trim_code/4)-2*floor(trim_code/8))})
+Vtrim3  trim3 0     pwl(0 0 {t_ramp} {vdd*(floor(trim_code/8)-2*floor(trim_code/16))})
 
 * ============================================================================
 * Search logic, co-simulated in Icarus

@@ -6,6 +6,7 @@ as `name = value`. Run after the deck, in the project root, with SIGNOFF_DIR
 naming the run folder:
 
     python3 benches/measure.py search
+    python3 benches/measure.py search_offset
     python3 benches/measure.py convert
 """
 
@@ -138,6 +139,22 @@ def search_figures(table):
     }
 
 
+def search_offset_figures(table):
+    """The search bench's figures on the first integrator alone, where the
+    supply is up from the start and start-up is not judged."""
+    time = column(table, "time")
+    supply = np.max(column(table, "v(vdd)"))
+    t_release = crossing_time(time, column(table, "v(rst_n)"), supply / 2)
+    t_ready = crossing_time(time, column(table, "v(ready)"), supply / 2, after=t_release)
+    difference = column(table, "v(xcore.vgp)") - column(table, "v(xcore.vgn)")
+    offset = -window_mean(time, difference, t_ready + 8 * PERIOD, t_ready + 40 * PERIOD)
+    code = 0
+    for position in range(7):
+        level = window_mean(time, column(table, f"v(code{position})"), t_ready + PERIOD, t_ready + 2 * PERIOD)
+        code += (level > supply / 2) << position
+    return {"cycles": (t_ready - t_release) / PERIOD, "offset_uv": offset * 1e6, "code": code}
+
+
 def convert_figures(table, cycles=800, skip=20):
     time = column(table, "time")
     clock = column(table, "v(clk)")
@@ -178,6 +195,7 @@ def convert_figures(table, cycles=800, skip=20):
 
 BENCHES = {
     "search": ("search.dat", search_figures),
+    "search_offset": ("search.dat", search_offset_figures),
     "convert": ("convert.dat", convert_figures),
 }
 

@@ -15,7 +15,7 @@ option numdgt=9
 save v(vdd) v(rst_n) v(ready) v(xcore.vgp) v(xcore.vgn) v(xcore.v1p) v(xcore.v1n)
 + v(xcore.v2p) v(xcore.v2n) v(xcore.ib_op1) v(xcore.ib_trim) v(xcore.ib_op2) v(xcore.ib_cmp)
 + v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-tran 20n 350u 0 50n
+tran 20n 350u
 wrdata search.dat v(vdd) v(rst_n) v(ready) v(xcore.vgp) v(xcore.vgn) v(xcore.v1p) v(xcore.v1n) v(xcore.v2p) v(xcore.v2n) v(xcore.ib_op1) v(xcore.ib_trim) v(xcore.ib_op2) v(xcore.ib_cmp) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 .endc
 .end

@@ -9,8 +9,9 @@ table.
     python3 benches/sweep.py search-trim-codes --out doc/search_trim_codes.rst
 
 The planted offset is a voltage source in series with the first opamp's
-positive input. It lives only in a copy of the core written to build/sweeps/,
-never in circuits/.
+positive input in benches/search_offset.sp, which runs the first integrator
+with its search partners and the logic, never in circuits/. The trim-code
+sweep runs the whole-circuit search bench.
 """
 
 import argparse
@@ -23,7 +24,11 @@ import sys
 ROOT    = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 WORK    = os.path.join(ROOT, "build", "sweeps")
 CORNERS = ["typical", "slow_cold", "fast_hot"]
-OFFSETS = [1.0, -1.0, 2.0, -2.0, 3.9, -3.9]
+OFFSETS = {
+    "typical": [1.0, -1.0, 2.0, -2.0, 3.9, -3.9],
+    "slow_cold": [3.9, -3.9],
+    "fast_hot": [3.9, -3.9],
+}
 
 CONFIG = """\
 include = "signoff/hutcal.limits.toml"
@@ -39,9 +44,12 @@ options = "method=gear reltol=1e-4"
 [[bench]]
 name    = "{bench}"
 deck    = "build/sweeps/{bench}.sp"
-post    = "python3 benches/measure.py search"
-minutes = 15
+post    = "python3 benches/measure.py {measure}"
+minutes = 400
 """
+
+
+REUSE = False
 
 
 class SweepError(Exception):
@@ -60,34 +68,21 @@ def library_cells():
     return match.group(1)
 
 
-def planted_core():
-    """hutcal_core with a source between the bridge's P output and the first
-    integrator's P input."""
-    text = open(os.path.join(ROOT, "circuits", "hutcal_core.spice")).read()
-    pattern = r"^(Xint1\s+vdd\s+vss\s+ib_op1\s+ib_trim\s+)vgp(\s)"
-    text, count = re.subn(pattern, r"\1vgp_op\2", text, flags=re.MULTILINE)
-    if count != 1:
-        raise SweepError("could not find the first integrator's P input in hutcal_core")
-    text = text.replace(".ends hutcal_core", "Vplant  vgp_op vgp  {vplant}\n.ends hutcal_core")
-    text = text.replace(".subckt hutcal_core", ".param vplant = 0\n.subckt hutcal_core")
-    return text
-
-
 def write_bench(bench, planted):
+    measure = "search_offset" if planted else "search"
     os.makedirs(WORK, exist_ok=True)
-    top = open(os.path.join(ROOT, "benches", "hutcal_top.inc")).read()
-    deck = open(os.path.join(ROOT, "benches", "search.sp")).read()
     if planted:
-        with open(os.path.join(WORK, "planted_core.spice"), "w") as handle:
-            handle.write(planted_core())
-        top = top.replace(".include circuits/hutcal_core.spice", ".include build/sweeps/planted_core.spice")
-    with open(os.path.join(WORK, f"{bench}_top.inc"), "w") as handle:
-        handle.write(top)
-    deck = deck.replace(".include benches/hutcal_top.inc", f".include build/sweeps/{bench}_top.inc")
+        deck = open(os.path.join(ROOT, "benches", "search_offset.sp")).read()
+    else:
+        top = open(os.path.join(ROOT, "benches", "hutcal_top.inc")).read()
+        deck = open(os.path.join(ROOT, "benches", "search.sp")).read()
+        with open(os.path.join(WORK, f"{bench}_top.inc"), "w") as handle:
+            handle.write(top)
+        deck = deck.replace(".include benches/hutcal_top.inc", f".include build/sweeps/{bench}_top.inc")
     with open(os.path.join(WORK, f"{bench}.sp"), "w") as handle:
         handle.write(deck)
     with open(os.path.join(WORK, "sweeps.toml"), "w") as handle:
-        handle.write(CONFIG.format(cells=library_cells(), bench=bench))
+        handle.write(CONFIG.format(cells=library_cells(), bench=bench, measure=measure))
 
 
 # ============================================================================
@@ -97,17 +92,22 @@ def write_bench(bench, planted):
 def run(bench, corners, parameter, values, cores):
     """Runs every corner and value; returns the figures of each run, keyed by
     (corner, value), as the bench's measurement printed them."""
-    out = os.path.join(WORK, "out")
+    out = os.path.join(WORK, "out_" + "_".join(corners))
     command = ["signoff", "sim", "build/sweeps/sweeps.toml", bench,
                "--corner", ",".join(corners), "--at", f"{parameter}={','.join(values)}",
-               "-j", str(cores), "--out", out]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    sys.stdout.write(result.stdout)
-    sys.stderr.write(result.stderr)
+               "-j", str(cores), "--out", os.path.relpath(out, ROOT)]
+    if not REUSE:
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        sys.stdout.write(result.stdout)
+        sys.stderr.write(result.stderr)
     figures = {}
     for corner in corners:
         for value in values:
-            path = os.path.join(out, "spec", bench, f"{corner}_{parameter}_{value}", "post.log")
+            # signoff names a run folder by the value as a number (15 as 15.0)
+            folder = os.path.join(out, "spec", bench, f"{corner}_{parameter}_{value}")
+            if not os.path.isdir(folder) and re.fullmatch(r"-?\d+", value):
+                folder = os.path.join(out, "spec", bench, f"{corner}_{parameter}_{float(value)}")
+            path = os.path.join(folder, "post.log")
             if not os.path.exists(path):
                 raise SweepError(f"no measurement at {path}")
             found = dict(re.findall(r"^(\w+) = (\S+)$", open(path).read(), re.MULTILINE))
@@ -136,20 +136,28 @@ def header(title, command):
 
 def search_offsets(out, cores):
     write_bench("search_planted", planted=True)
-    values = [f"{offset}m" for offset in OFFSETS]
-    rows, command = run("search_planted", CORNERS, "vplant", values, cores)
-
+    figures, commands = {}, []
+    for corner, offsets in OFFSETS.items():
+        values = [f"{offset}m" for offset in offsets]
+        found, command = run("search_planted", [corner], "vplant", values, cores)
+        figures.update(found)
+        commands.append(command)
+    rows, command = figures, "; ".join(commands)
     lines = header("Search against planted input offsets", command)
     lines += ["Each run plants an offset in series with the first opamp's positive input, runs the",
-              "start-up search and measures the residual in the conversion set-up. The step is the",
+              "start-up search on the first integrator with its search partners and the logic",
+              "(benches/search_offset.sp) and measures the residual in the conversion set-up. Each",
+              "run takes tens of minutes of CPU, so the slow_cold and fast_hot corners carry only the",
+              "+-3.9 mV cases, which set the step and the range. The step is the",
               "code span between the +3.9 mV and -3.9 mV runs divided into their 7.8 mV, and the",
               "range is 64 steps either way.", "",
               ".. list-table::", "   :header-rows: 1", "",
               "   * - Corner", "     - Planted (mV)", "     - Code", "     - Residual (uV)", "     - Cycles"]
     summary = []
-    for corner in CORNERS:
+    for corner, offsets in OFFSETS.items():
         codes = {}
-        for offset, value in zip(OFFSETS, values):
+        for offset in offsets:
+            value = f"{offset}m"
             code = pick(rows, corner, value, "code")
             residual = pick(rows, corner, value, "offset_uv")
             cycles = pick(rows, corner, value, "cycles")
@@ -198,7 +206,11 @@ def main(argv=None):
     parser.add_argument("sweep", choices=["search-offsets", "search-trim-codes"])
     parser.add_argument("--out", required=True)
     parser.add_argument("-j", "--cores", type=int, default=6)
+    parser.add_argument("--reuse", action="store_true",
+                        help="report the runs already in build/sweeps without running them again")
     args = parser.parse_args(argv)
+    global REUSE
+    REUSE = args.reuse
     try:
         if args.sweep == "search-offsets":
             search_offsets(args.out, args.cores)

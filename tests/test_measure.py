@@ -97,6 +97,17 @@ def test_search_figures_known_answers():
     assert figures["code"] == 47
 
 
+def test_search_offset_bench_needs_no_supply_ramp():
+    table = search_table()
+    table["v(vdd)"] = np.full_like(table["time"], 1.2)
+    figures = measure.search_offset_figures(table)
+    assert figures["cycles"] == pytest.approx(232.5, abs=0.05)
+    assert figures["offset_uv"] == pytest.approx(100.0, rel=1e-3)
+    assert figures["code"] == 47
+    with pytest.raises(measure.MeasureError):
+        measure.search_figures(table)
+
+
 def test_search_offset_sign_follows_the_inputs():
     assert measure.search_figures(search_table(offset=-80e-6))["offset_uv"] == pytest.approx(-80.0, rel=1e-3)
 
