@@ -9,19 +9,22 @@ start-up search of the first integrator against a planted input offset
 * bridge's.
 
 .param vplant = 0
-.param t_rel  = 10u
+.param t_ramp = 10u
+.param t_rel  = 20u
 
 * ============================================================================
 * Supplies, bias, clock and reset
 * ============================================================================
 
-Vsup    vsup  0     {vdd}
+* the supply ramps up, and the clock starts after it, as in the search bench;
+* an operating point with the supply already up did not converge
+Vsup    vsup  0     pwl(0 0 {t_ramp} {vdd})
 Rsup    vsup  vdd   2
 Cdec    vdd   0     5n
 Vibm    ibs   ibias 0
 Ibias   vsup  ibs   1u
 Ribias  ibs   0     100Meg
-Vclk    clks  0     pulse(0 {vdd} 0.5u 2n 2n 0.498u 1u)
+Vclk    clks  0     pulse(0 {vdd} {t_ramp+0.5u} 2n 2n 0.498u 1u)
 Xclkdrv clk   clks  vdd 0  sg13g2_buf_4
 Vrst    rsts  0     pwl(0 0 {t_rel} 0 {t_rel+2n} {vdd})
 Rrst    rsts  rst_n 100
@@ -81,7 +84,7 @@ option numdgt=9
 save v(vdd) v(rst_n) v(ready) v(xcore.vgp) v(xcore.vgn) v(xcore.v1p) v(xcore.v1n)
 + v(xcore.v2p) v(xcore.v2n) v(xcore.ib_op1) v(xcore.ib_trim) v(xcore.ib_op2) v(xcore.ib_cmp)
 + v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-tran 20n 285u
+tran 20n 295u
 wrdata search.dat v(vdd) v(rst_n) v(ready) v(xcore.vgp) v(xcore.vgn) v(xcore.v1p) v(xcore.v1n) v(xcore.v2p) v(xcore.v2n) v(xcore.ib_op1) v(xcore.ib_trim) v(xcore.ib_op2) v(xcore.ib_cmp) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 .endc
 .end

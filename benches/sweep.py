@@ -15,6 +15,7 @@ sweep runs the whole-circuit search bench.
 """
 
 import argparse
+import concurrent.futures
 import datetime
 import os
 import re
@@ -92,7 +93,7 @@ def write_bench(bench, planted):
 def run(bench, corners, parameter, values, cores):
     """Runs every corner and value; returns the figures of each run, keyed by
     (corner, value), as the bench's measurement printed them."""
-    out = os.path.join(WORK, "out_" + "_".join(corners))
+    out = os.path.join(WORK, f"out_{bench}_" + "_".join(corners))
     command = ["signoff", "sim", "build/sweeps/sweeps.toml", bench,
                "--corner", ",".join(corners), "--at", f"{parameter}={','.join(values)}",
                "-j", str(cores), "--out", os.path.relpath(out, ROOT)]
@@ -108,13 +109,29 @@ def run(bench, corners, parameter, values, cores):
             if not os.path.isdir(folder) and re.fullmatch(r"-?\d+", value):
                 folder = os.path.join(out, "spec", bench, f"{corner}_{parameter}_{float(value)}")
             path = os.path.join(folder, "post.log")
-            if not os.path.exists(path):
-                raise SweepError(f"no measurement at {path}")
-            found = dict(re.findall(r"^(\w+) = (\S+)$", open(path).read(), re.MULTILINE))
-            if not found:
-                raise SweepError(f"no figures in {path}")
-            figures[corner, value] = {name: float(number) for name, number in found.items()}
+            found = {}
+            if os.path.exists(path):
+                found = dict(re.findall(r"^(\w+) = (\S+)$", open(path).read(), re.MULTILINE))
+            if found:
+                figures[corner, value] = {name: float(number) for name, number in found.items()}
+            else:
+                figures[corner, value] = {"failed": failure(folder)}
     return figures, " ".join(command[:-2])
+
+
+def failure(folder):
+    """What stopped a run that printed no figures, from its ngspice log."""
+    log = os.path.join(folder, "run.log")
+    if not os.path.exists(log):
+        return "no run"
+    text = open(log).read()
+    for pattern in (r"Timestep too small; time = (\S+),", r"(Too many iterations without convergence)"):
+        match = re.search(pattern, text)
+        if match:
+            if pattern.startswith("Timestep"):
+                return f"ngspice stopped at {float(match.group(1).rstrip(',')) * 1e6:.1f} us (timestep too small)"
+            return "ngspice: " + match.group(1).lower()
+    return "no figures (see its run.log)"
 
 
 def pick(figures, corner, value, name):
@@ -137,11 +154,15 @@ def header(title, command):
 def search_offsets(out, cores):
     write_bench("search_planted", planted=True)
     figures, commands = {}, []
-    for corner, offsets in OFFSETS.items():
-        values = [f"{offset}m" for offset in offsets]
-        found, command = run("search_planted", [corner], "vplant", values, cores)
-        figures.update(found)
-        commands.append(command)
+    # the corners run side by side, each with one core a value
+    with concurrent.futures.ThreadPoolExecutor(len(OFFSETS)) as pool:
+        jobs = [pool.submit(run, "search_planted", [corner], "vplant",
+                            [f"{offset}m" for offset in offsets], len(offsets))
+                for corner, offsets in OFFSETS.items()]
+        for job in jobs:
+            found, command = job.result()
+            figures.update(found)
+            commands.append(command)
     rows, command = figures, "; ".join(commands)
     lines = header("Search against planted input offsets", command)
     lines += ["Each run plants an offset in series with the first opamp's positive input, runs the",
@@ -158,20 +179,26 @@ def search_offsets(out, cores):
         codes = {}
         for offset in offsets:
             value = f"{offset}m"
+            if "failed" in rows[corner, value]:
+                lines += [f"   * - {corner}", f"     - {offset:+.1f}", "     - failed",
+                          f"     - {rows[corner, value]['failed']}", "     - "]
+                continue
             code = pick(rows, corner, value, "code")
             residual = pick(rows, corner, value, "offset_uv")
             cycles = pick(rows, corner, value, "cycles")
             codes[offset] = code
             lines += [f"   * - {corner}", f"     - {offset:+.1f}", f"     - {code:.0f}",
                       f"     - {residual:+.1f}", f"     - {cycles:.1f}"]
-        span = codes[-3.9] - codes[3.9]
-        step = 7.8e3 / span if span > 0 else float("nan")
-        summary.append((corner, step, 64 * step / 1e3))
+        if -3.9 in codes and 3.9 in codes and codes[-3.9] > codes[3.9]:
+            step = 7.8e3 / (codes[-3.9] - codes[3.9])
+            summary.append((corner, f"{step:.1f}", f"+-{64 * step / 1e3:.2f}"))
+        else:
+            summary.append((corner, "no result", "no result"))
     lines += ["", "The trim step and range found this way are listed below.", "",
               ".. list-table::", "   :header-rows: 1", "",
               "   * - Corner", "     - Step (uV)", "     - Range (mV)"]
     for corner, step, span in summary:
-        lines += [f"   * - {corner}", f"     - {step:.1f}", f"     - +-{span:.2f}"]
+        lines += [f"   * - {corner}", f"     - {step}", f"     - {span}"]
     write(out, lines)
 
 
@@ -186,12 +213,19 @@ def search_trim_codes(out, cores):
               "   * - Trim code", "     - Found code", "     - Residual (uV)", "     - Cycles"]
     found = []
     for trim in ("0", "15"):
+        if "failed" in rows["fast_hot", trim]:
+            lines += [f"   * - {trim}", "     - failed", f"     - {rows['fast_hot', trim]['failed']}", "     - "]
+            found.append(None)
+            continue
         code = pick(rows, "fast_hot", trim, "code")
         found.append(code)
         lines += [f"   * - {trim}", f"     - {code:.0f}",
                   f"     - {pick(rows, 'fast_hot', trim, 'offset_uv'):+.1f}",
                   f"     - {pick(rows, 'fast_hot', trim, 'cycles'):.1f}"]
-    lines += ["", f"The found codes differ by {abs(found[0] - found[1]):.0f}."]
+    if None in found:
+        lines += ["", "At least one run gave no result, so the codes cannot be compared."]
+    else:
+        lines += ["", f"The found codes differ by {abs(found[0] - found[1]):.0f}."]
     write(out, lines)
 
 

@@ -28,7 +28,8 @@ The table gives each finding, its failing case, severity, fix and the test or ru
      - blocks offset
      - SHORT closes a switch across the first-stage differential outputs as well as the outputs, and
        both open together.
-     - offset row at three corners with ten samples (search bench); ``make search-offsets``
+     - offset row at three corners with ten samples (search bench); ``make search-offsets``,
+       recorded in doc/search_offsets.rst
    * - D2
      - A plain successive approximation truncates, leaving up to a whole step. A trim current set
        against gm1 alone grows with temperature, so the step reaches some 83 uV hot and the range
@@ -50,8 +51,8 @@ The table gives each finding, its failing case, severity, fix and the test or ru
        points where the two inputs are tied becomes trimmed-in offset, 3.7 uV an ohm.
      - blocks offset
      - Each input is tied through its own switch to one Kelvin contact in the middle of the tap short.
-     - ``make search-trim-codes`` (trim codes 0 and 15 at fast_hot); offset row measured in the
-       conversion set-up
+     - ``make search-trim-codes`` (trim codes 0 and 15 at fast_hot), recorded in
+       doc/search_trim_codes.rst; offset row measured in the conversion set-up
    * - D5
      - The MSB is read 33 us after reset release, while biases may take up to 50 us to settle.
      - margin
@@ -84,3 +85,12 @@ The table gives each finding, its failing case, severity, fix and the test or ru
      - low_v and high_gap_v are the furthest output levels at which the opamp, sourcing or sinking
        10 uA a side, still has 60 dB of incremental differential gain.
      - swing bench at every corner
+
+2 Status
+--------
+
+The whole-circuit benches (search, convert) run at about 15 s of CPU a simulated microsecond and stop
+with "timestep too small" in the supply ramp at slow_cold and at a clock edge at fast_hot
+(doc/failures.rst, items 7 to 9). The rows that cover D1 to D5 on the whole circuit are therefore on
+signoff/pending, and the README gives the figures of the recorded runs that completed. D6 waits for the
+sensor model. R2 is met at every corner on the schematic.

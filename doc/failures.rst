@@ -72,3 +72,22 @@ iterations a time point and some 230 time points a microsecond (each clock edge 
 takes well over an hour and the 1,110 us convert bench several hours, against 2 and 10 minutes of
 budget. This is not fixed. The whole-circuit rows stay on signoff/pending, CI caps those benches, and
 the figures come from recorded runs (see the README).
+
+9 Supply ramp stops the simulation at slow_cold and fast_hot
+------------------------------------------------------------
+
+With clock edges during the supply ramp, the search bench stopped with "timestep too small" at 11.6 us
+(slow_cold) and 13.5 us (fast_hot). The bench now starts the clock once the ramp has ended, which the
+pins allow because RST_N is low throughout. slow_cold still stops in the ramp, at 10.6 to 12.5 us (VDD
+0.57 to 0.67 V at -40 C), with the trapezoidal method or gear, gmin of 1e-10, rshunt of 1e10, abstol of
+1e-10 or a 10 ns maximum step. Removing blocks one at a time in a 16 us ramp run showed that it stops
+with every block in place except the FIR-DAC. Holding the FIR-DAC's flip-flops at 1 while SEARCH is high
+did not help; removing its compensation-tap drivers let the ramp pass, which may be chance. This is not
+fixed. fast_hot now passes the ramp and stops at 34.5 us, at a clock edge.
+
+10 Operating point with the supply already up
+---------------------------------------------
+
+The first version of the planted-offset bench (benches/search_offset.sp) started with VDD at its final
+value. Its operating point did not converge after twelve minutes of stepping ("too many iterations
+without convergence"). It now ramps the supply like the search bench and starts the clock after the ramp.
