@@ -35,7 +35,49 @@ The IP's pins are listed below.
 
 ## 2 Results
 
-Results are filled in from the last sign-off run.
+The table gives every row of the specification and the project's own rows, with the value at each
+corner. The figures come from one CI run: `bash .ci/run` on a clean clone of commit 831f319 on
+2026-12-20 at 00:26 UTC, which took 409 s and ended SIGNOFF OPEN (the "CI run" below). Every figure is
+from the schematic, because no block is drawn yet and the sensor model is not built yet. The whole-circuit
+benches are capped at 3 minutes in CI because a run needs an hour or more (doc/failures.rst, item 8),
+and their uncapped runs (`make record`) stopped with "timestep too small" before printing a figure, so
+those rows have no figure. Every row that is not met is on signoff/pending. The swing bench's first
+operating point needs ngspice's transient fallback, which signoff notes.
+
+| Row | Limit | typical | slow_cold | fast_hot | From | Run |
+|---|---|---|---|---|---|---|
+| offset | -150 to 150 uV, 10 samples a corner | no figure | no figure | no figure | schematic | CI run, capped; uncapped runs stopped (pending) |
+| search_time | at most 256 cycles | no figure | no figure | no figure | schematic | CI run, capped (pending); first integrator alone: doc/search_offsets.rst |
+| startup | at most 50 us | no figure | no figure | no figure | schematic | CI run, capped (pending) |
+| phase_margin | at least 55 deg | 85.3 | 86.2 | 81.8 | schematic | CI run |
+| swing_low | at most 0.2 V | 0.035 | 0.045 | 0.047 | schematic | CI run |
+| swing_high | at most 0.2 V | 0.076 | 0.055 | 0.113 | schematic | CI run |
+| phase_margin_cm1 | at least 45 deg | 76.0 | 77.0 | 73.2 | schematic | CI run |
+| phase_margin_2 | at least 45 deg | 89.2 | 90.2 | 89.0 | schematic | CI run |
+| phase_margin_cm2 | at least 45 deg | 65.1 | 68.0 | 63.8 | schematic | CI run |
+| function_typical | at most 1 % FS | no figure | | | schematic | CI run, capped (pending) |
+| function_corners | at most 2 % FS | no figure | no figure | no figure | schematic | CI run, capped (pending) |
+| supply_current | at most 120 uA | no figure | | | schematic | CI run, capped (pending); block benches add up to about 66 uA |
+| agreement | at most 1 % FS | not built | | | model | pending |
+| temperature_error | at most 0.3 C | not built | not built | not built | model | pending |
+| resolution | at most 5 mK | not built | not built | not built | model | pending |
+| resolution_stretch | at most 1 mK (stretch) | not built | not built | not built | model | gates nothing |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | not built | | | RTL | pending |
+| flow_routing and slacks | 0 violations, slack at least 0 | not built | | | flow | pending |
+| v1_peak (own) | at most 0.476 V | no figure | no figure | no figure | schematic | CI run, capped (pending); loop model 0.21 V |
+| tail_headroom (own) | at least 0.1 V | | 0.254 | | schematic | CI run |
+
+The CPU time of one run of each bench on one core is listed below. The loops and swing times were measured
+on single runs; the search and convert times are extrapolated from the uncapped runs that stopped.
+
+| Bench | Budget | CPU a run | Note |
+|---|---|---|---|
+| loops | 1 min | about 7 s | three corners in CI run |
+| swing | 1 min | about 20 s | three corners in CI run |
+| search | 2 min | over an hour (about 15 s a simulated us, 350 us) | capped at 3 min in CI; uncapped runs stopped with "timestep too small" |
+| convert | 10 min | several hours (1,110 us) | capped at 3 min in CI; no complete run |
+| search_offset (sweep) | none | SWEEP_CPU | doc/search_offsets.rst |
+| model/loop.py | none | about 4 s | every CI run |
 
 ## 3 Use
 
