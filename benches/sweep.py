@@ -131,7 +131,7 @@ def failure(folder):
             if pattern.startswith("Timestep"):
                 return f"ngspice stopped at {float(match.group(1).rstrip(',')) * 1e6:.1f} us (timestep too small)"
             return "ngspice: " + match.group(1).lower()
-    return "no figures (see its run.log)"
+    return "ended without figures, before its search finished"
 
 
 def pick(figures, corner, value, name):

@@ -91,7 +91,9 @@ and its first-stage outputs for one cycle, and 33 cycles after the step began th
 comparator: a positive output clears the bit under test. During the search the bridge taps are shorted
 to each other and both opamp inputs are tied to one Kelvin contact on that short, the DAC is tri-stated,
 C_int1 is disconnected, the second integrator is held in reset and a half-unit source lowers the
-offset by half a step, so the result rounds. READY rises 232.5 cycles after RST_N is released.
+offset by half a step, so the result rounds. The sequence takes 2 cycles of reset synchronisation and 7
+steps of 33 cycles, so READY rises 232.5 cycles after RST_N is released, as a run of the logic in
+ngspice's d_cosim against a behavioural comparator showed.
 
 The trim current flows through 2.25 kohm rppd resistors at the input pair's sources, so a step is
 I times R and flat in temperature. The step is listed below, from the trim-step bench on the schematic.

@@ -91,3 +91,14 @@ fixed. fast_hot now passes the ramp and stops at 34.5 us, at a clock edge.
 The first version of the planted-offset bench (benches/search_offset.sp) started with VDD at its final
 value. Its operating point did not converge after twelve minutes of stepping ("too many iterations
 without convergence"). It now ramps the supply like the search bench and starts the clock after the ramp.
+
+11 Stops at clock edges remain without the FIR-DAC
+--------------------------------------------------
+
+The planted-offset bench has no bridge and no FIR-DAC, and its -2 mV run still stopped with
+"timestep too small" at 61.5 us, a CLK edge during the search. The whole-circuit search bench stopped
+at 105.001 us at typical, also on a CLK edge. Every stop so far falls within a nanosecond of a CLK edge,
+where the logic's adc_bridge sees the clock cross its single threshold and the clock tree, the
+comparator's sequencing and the flip-flops switch together. Not fixed. The next candidates are a logic
+clock bridged from the ideal pulse source rather than the clock net, fewer cascaded gate stages per
+edge, and a defined power-up state in every latch.
