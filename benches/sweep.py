@@ -171,7 +171,8 @@ def search_offsets(out, cores):
               "run takes tens of minutes of CPU, so the slow_cold and fast_hot corners carry only the",
               "+-3.9 mV cases, which set the step and the range. The step is the",
               "code span between the +3.9 mV and -3.9 mV runs divided into their 7.8 mV, and the",
-              "range is 64 steps either way.", "",
+              "range is 64 steps either way. A run listed as ended without figures was stopped, or",
+              "stopped itself without an ngspice message, before its search finished.", "",
               ".. list-table::", "   :header-rows: 1", "",
               "   * - Corner", "     - Planted (mV)", "     - Code", "     - Residual (uV)", "     - Cycles"]
     summary = []

@@ -102,3 +102,13 @@ where the logic's adc_bridge sees the clock cross its single threshold and the c
 comparator's sequencing and the flip-flops switch together. Not fixed. The next candidates are a logic
 clock bridged from the ideal pulse source rather than the clock net, fewer cascaded gate stages per
 edge, and a defined power-up state in every latch.
+
+12 Review sweeps without a result
+---------------------------------
+
+``make search-offsets`` ran its ten planted-offset runs side by side on eight cores at about 2.5 simulated
+microseconds a CPU minute, so a 295 us run needs close to two hours. One run (-2 mV, typical) stopped with
+"timestep too small" at 61.5 us. The other nine were stopped after 35 minutes of CPU each, at about a
+quarter of their run. ``make search-trim-codes`` was stopped after 27 minutes of CPU a run. Both reports
+in doc/ record this. The sweeps need the faster and more robust whole-circuit simulation of items 8, 9
+and 11 first.

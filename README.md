@@ -47,7 +47,7 @@ operating point needs ngspice's transient fallback, which signoff notes.
 | Row | Limit | typical | slow_cold | fast_hot | From | Run |
 |---|---|---|---|---|---|---|
 | offset | -150 to 150 uV, 10 samples a corner | no figure | no figure | no figure | schematic | CI run, capped; uncapped runs stopped (pending) |
-| search_time | at most 256 cycles | no figure | no figure | no figure | schematic | CI run, capped (pending); first integrator alone: doc/search_offsets.rst |
+| search_time | at most 256 cycles | no figure | no figure | no figure | schematic | CI run, capped (pending); 232.5 cycles for the logic alone in d_cosim |
 | startup | at most 50 us | no figure | no figure | no figure | schematic | CI run, capped (pending) |
 | phase_margin | at least 55 deg | 85.3 | 86.2 | 81.8 | schematic | CI run |
 | swing_low | at most 0.2 V | 0.035 | 0.045 | 0.047 | schematic | CI run |
@@ -76,7 +76,7 @@ on single runs; the search and convert times are extrapolated from the uncapped 
 | swing | 1 min | about 20 s | three corners in CI run |
 | search | 2 min | over an hour (about 15 s a simulated us, 350 us) | capped at 3 min in CI; uncapped runs stopped with "timestep too small" |
 | convert | 10 min | several hours (1,110 us) | capped at 3 min in CI; no complete run |
-| search_offset (sweep) | none | SWEEP_CPU | doc/search_offsets.rst |
+| search_offset (sweep) | none | over 100 min (about 2.5 simulated us a CPU minute, ten runs on eight cores) | doc/search_offsets.rst; stopped unfinished |
 | model/loop.py | none | about 4 s | every CI run |
 
 ## 3 Use
