@@ -122,21 +122,26 @@ def search_figures(table):
     }
     startup = max(settle_time(time, value, t_min, t_release) for value in signals.values())
 
-    # offset: input difference in conversion, sign as the opamp sees it
-    difference = column(table, "v(xcore.vgp)") - column(table, "v(xcore.vgn)")
-    offset = -window_mean(time, difference, t_ready + 8 * PERIOD, t_ready + 40 * PERIOD)
-
-    code = 0
-    for position in range(7):
-        level = window_mean(time, column(table, f"v(code{position})"), t_ready + PERIOD, t_ready + 2 * PERIOD)
-        code += (level > supply / 2) << position
-
+    offset, code = residual_and_code(table, supply, t_ready)
     return {
         "cycles": (t_ready - t_release) / PERIOD,
         "offset_uv": offset * 1e6,
         "startup_us": startup * 1e6,
         "code": code,
     }
+
+
+def residual_and_code(table, supply, t_ready):
+    """Input offset in the conversion set-up, averaged over 32 cycles from 8
+    cycles after READY, with the sign the opamp sees, and the found code."""
+    time = column(table, "time")
+    difference = column(table, "v(xcore.vgp)") - column(table, "v(xcore.vgn)")
+    offset = -window_mean(time, difference, t_ready + 8 * PERIOD, t_ready + 40 * PERIOD)
+    code = 0
+    for position in range(7):
+        level = window_mean(time, column(table, f"v(code{position})"), t_ready + PERIOD, t_ready + 2 * PERIOD)
+        code += (level > supply / 2) << position
+    return offset, code
 
 
 def search_offset_figures(table):
@@ -146,12 +151,7 @@ def search_offset_figures(table):
     supply = np.max(column(table, "v(vdd)"))
     t_release = crossing_time(time, column(table, "v(rst_n)"), supply / 2)
     t_ready = crossing_time(time, column(table, "v(ready)"), supply / 2, after=t_release)
-    difference = column(table, "v(xcore.vgp)") - column(table, "v(xcore.vgn)")
-    offset = -window_mean(time, difference, t_ready + 8 * PERIOD, t_ready + 40 * PERIOD)
-    code = 0
-    for position in range(7):
-        level = window_mean(time, column(table, f"v(code{position})"), t_ready + PERIOD, t_ready + 2 * PERIOD)
-        code += (level > supply / 2) << position
+    offset, code = residual_and_code(table, supply, t_ready)
     return {"cycles": (t_ready - t_release) / PERIOD, "offset_uv": offset * 1e6, "code": code}
 
 

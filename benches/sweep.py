@@ -167,8 +167,8 @@ def search_offsets(out, cores):
     lines = header("Search against planted input offsets", command)
     lines += ["Each run plants an offset in series with the first opamp's positive input, runs the",
               "start-up search on the first integrator with its search partners and the logic",
-              "(benches/search_offset.sp) and measures the residual in the conversion set-up. Each",
-              "run takes tens of minutes of CPU, so the slow_cold and fast_hot corners carry only the",
+              "(benches/search_offset.sp) and measures the residual in the conversion set-up. A run",
+              "needs close to two hours of CPU, so the slow_cold and fast_hot corners carry only the",
               "+-3.9 mV cases, which set the step and the range. The step is the",
               "code span between the +3.9 mV and -3.9 mV runs divided into their 7.8 mV, and the",
               "range is 64 steps either way. A run listed as ended without figures was stopped, or",

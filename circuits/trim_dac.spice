@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* trim_dac.spice    7-bit current-steering offset trim
+* trim_dac.spice    7-bit differential current offset trim
 * ----------------------------------------------------------------------------
 
 .subckt trim_dac vdd vss ib code0 code1 code2 code3 code4 code5 code6 search outp outn
@@ -23,7 +23,7 @@ XI6    code6b   code6    vdd      vss    sg13g2_inv_1
 XIS    searchb  search   vdd      vss    sg13g2_inv_1
 
 * ============================================================================
-* Binary groups and steering switches
+* Binary groups and their switches
 * ============================================================================
 * Each unit is its own instance so that every one draws its own mismatch.
 * W/L=1/333 keeps the units in strong inversion, at low gm/ID, for matching.
