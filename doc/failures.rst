@@ -99,9 +99,13 @@ The planted-offset bench has no bridge and no FIR-DAC, and its -2 mV run still s
 "timestep too small" at 61.5 us, a CLK edge during the search. The whole-circuit search bench stopped
 at 105.001 us at typical, also on a CLK edge. Every stop so far falls within a nanosecond of a CLK edge,
 where the logic's adc_bridge sees the clock cross its single threshold and the clock tree, the
-comparator's sequencing and the flip-flops switch together. Not fixed. The next candidates are a logic
-clock bridged from the ideal pulse source rather than the clock net, fewer cascaded gate stages per
-edge, and a defined power-up state in every latch.
+comparator's sequencing and the flip-flops switch together. With the present bench the whole-circuit
+search at typical stops at 23.5 us, the third clock edge. Bridging the logic's clock from the ideal pulse
+source instead of the clock net moved the stop to 44.5 us, so the bridge is not the cause. Short runs to
+32 us without the comparator, without the bridge or without the FIR-DAC passed that point, and a run
+without integrator2 stopped at 29.5 us, so no single block is the cause either. Not fixed. The next
+candidates are fewer cascaded gate stages per clock edge, slower internal edges where speed is not
+needed, and a defined power-up state in every latch.
 
 12 Review sweeps without a result
 ---------------------------------
