@@ -24,7 +24,6 @@ import sys
 
 ROOT    = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 WORK    = os.path.join(ROOT, "build", "sweeps")
-CORNERS = ["typical", "slow_cold", "fast_hot"]
 OFFSETS = {
     "typical": [1.0, -1.0, 2.0, -2.0, 3.9, -3.9],
     "slow_cold": [3.9, -3.9],
