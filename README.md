@@ -36,8 +36,8 @@ The IP's pins are listed below.
 ## 2 Results
 
 The table gives every row of the specification and the project's own rows, with the value at each
-corner. The figures come from one CI run: `bash .ci/run` on a clean clone of commit 65756ce on
-2026-12-20 at 00:58 UTC, which took 308 s and ended SIGNOFF OPEN (the "CI run" below). Every figure is
+corner. The figures come from one CI run: `bash .ci/run` on a clean clone of commit 5ececbe on
+2026-12-20 at 01:33 UTC, which took 305 s and ended SIGNOFF OPEN (the "CI run" below). Every figure is
 from the schematic, because no block is drawn yet and the sensor model is not built yet. The whole-circuit
 benches are capped at 3 minutes in CI because a run needs an hour or more (doc/failures.rst, item 8),
 and their uncapped runs (`make record`) stopped with "timestep too small" before printing a figure, so
