@@ -9,9 +9,9 @@ CORNERS  := typical slow_cold fast_hot
 
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl sim record check test loop sizing search-offsets search-trim-codes clean
+.PHONY: all rtl layout sim check test loop sizing search-offsets search-trim-codes crossed-corners clean
 
-all: rtl
+all: rtl layout
 
 # ============================================================================
 # Logic
@@ -24,17 +24,21 @@ build/rtl/search_logic.vvp: rtl/search_logic.sv
 	iverilog -g2012 -o $@ $<
 
 # ============================================================================
+# Layout
+# ============================================================================
+
+layout: build/layout/opamp1.gds build/layout/trim_dac.gds
+
+build/layout/%.gds: layout/%.py
+	$(PYTHON) $<
+
+# ============================================================================
 # Simulation
 # ============================================================================
 
 # whole circuit at typical: bitstream mean against the resistor balance
-sim: rtl
-	$(SIGNOFF) sim benches/long.toml convert --corner typical
-
-# whole-circuit benches without the CI cap, for the recorded figures
-record: rtl
-	$(SIGNOFF) sim benches/long.toml search --corner typical,slow_cold,fast_hot --samples 0 -j 3 --out build/record_search
-	$(SIGNOFF) sim benches/long.toml convert --corner typical --samples 0 -j 1 --out build/record_convert
+sim: rtl layout
+	$(SIGNOFF) sim signoff/hutcal.toml convert --corner typical
 
 loop:
 	$(PYTHON) model/loop.py
@@ -43,12 +47,17 @@ sizing:
 	$(MAKE) -C sizing
 
 # planted input offsets on the first integrator, every corner
-search-offsets: rtl
+search-offsets: rtl layout
 	$(PYTHON) benches/sweep.py search-offsets --out doc/search_offsets.rst
 
 # the search at the bridge's trim codes 0 and 15, fast_hot
-search-trim-codes: rtl
+search-trim-codes: rtl layout
 	$(PYTHON) benches/sweep.py search-trim-codes --out doc/search_trim_codes.rst
+
+# the short block benches at crossed corners, outside the sign-off
+crossed-corners: rtl layout
+	$(SIGNOFF) sim benches/crossed.toml loops swing --samples 0 -j 2 --out build/crossed \
+	  --corner slow_hot_low,fast_hot_low,fast_cold_high,slow_cold_fastpassive,fast_hot_slowpassive,slow_hot_high
 
 # ============================================================================
 # Checks
@@ -57,7 +66,7 @@ search-trim-codes: rtl
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: rtl test
+check: rtl layout test
 	$(PYTHON) model/loop.py
 	@status=0; for config in $(CONFIGS); do \
 	  start=$$(date +%s); \

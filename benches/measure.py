@@ -1,16 +1,16 @@
 # ----------------------------------------------------------------------------
-# measure.py    figures of the search and convert benches
+# measure.py    figures of the whole-circuit benches
 # ----------------------------------------------------------------------------
-"""Reads the table that a HUTCAL deck wrote with wrdata and prints its figures
-as `name = value`. Run after the deck, in the project root, with SIGNOFF_DIR
-naming the run folder:
+"""Reads what a HUTCAL whole-circuit run wrote (a wrdata table, its ngspice
+log and its device listing) and prints the figures as `name = value`. Run
+after the deck, in the project root, with SIGNOFF_DIR naming the run folder:
 
     python3 benches/measure.py search
     python3 benches/measure.py search_offset
-    python3 benches/measure.py convert
 """
 
 import os
+import re
 import sys
 
 import numpy as np
@@ -18,6 +18,12 @@ import numpy as np
 PERIOD     = 1e-6
 VDD_MIN    = 1.08
 SETTLE_TOL = 0.02
+SERVO_V1   = 0.1
+
+# cost windows of the search deck in us, inside the reset and search states
+# at every corner (RST_N is released at 67 to 70 us, READY rises after 305 us)
+RESET_WINDOW  = (25, 65)
+SEARCH_WINDOW = (80, 300)
 
 
 class MeasureError(Exception):
@@ -100,9 +106,91 @@ def sinc2_mean(bits):
     return float(np.dot(bits[len(bits) - len(weights):], weights))
 
 
+def found_code(table, supply, when):
+    time = column(table, "time")
+    index = min(np.searchsorted(time, when), len(time) - 1)
+    return sum(int(column(table, f"v(code{bit})")[index] > supply / 2) << bit for bit in range(7))
+
+
 # ============================================================================
-# Benches
+# Simulation cost
 # ============================================================================
+
+def psp_device_count(text):
+    """PSP 103 instances in the output of `show all : w`."""
+    count = 0
+    inside = False
+    seen = False
+    for line in text.splitlines():
+        if re.match(r"^ \S.*: ", line):
+            inside = line.strip().startswith("PSP103VA:")
+            seen = seen or inside
+        elif inside and line.split()[:1] == ["device"]:
+            count += len(line.split()) - 1
+    if not seen or count == 0:
+        raise MeasureError("the device listing has no PSP 103 section")
+    return count
+
+
+def cost_marks(log):
+    """Transient timepoints and iterations at each 'cost mark T' of the log,
+    keyed by the mark's time in us."""
+    marks = {}
+    pattern = (r"cost mark ([0-9.eE+-]+)\s+Transient timepoints = (\d+)\s+"
+               r"Transient iterations = (\d+)")
+    for mark, points, iterations in re.findall(pattern, log):
+        marks[float(mark)] = (int(points), int(iterations))
+    return marks
+
+
+def state_cost(marks, window, devices):
+    """Timepoints and PSP evaluations (millions) per simulated us between two
+    cost marks."""
+    start, stop = window
+    if start not in marks or stop not in marks:
+        raise MeasureError(f"no cost marks at {start:g} and {stop:g} us")
+    points = marks[stop][0] - marks[start][0]
+    iterations = marks[stop][1] - marks[start][1]
+    if points <= 0 or iterations <= 0:
+        raise MeasureError(f"no simulation between the cost marks {start:g} and {stop:g} us")
+    span = stop - start
+    return points / span, devices * iterations / span / 1e6
+
+
+def cost_figures(folder, windows, log="run.log"):
+    with open(os.path.join(folder, "devices.txt")) as handle:
+        devices = psp_device_count(handle.read())
+    with open(os.path.join(folder, log)) as handle:
+        marks = cost_marks(handle.read())
+    figures = {"psp_devices": devices}
+    for state, window in windows.items():
+        points, evaluations = state_cost(marks, window, devices)
+        figures[f"{state}_timepoints_per_us"] = points
+        figures[f"{state}_mevals_per_us"] = evaluations
+    return figures
+
+
+# ============================================================================
+# Search bench
+# ============================================================================
+
+def servo_offset(table, settle=5e-6):
+    """Input offset left by the bench's servo: the mean of vgn - vgp over the
+    last microsecond, once the servo has held V1 near zero for `settle`."""
+    time = column(table, "time")
+    stop = time[-1]
+    start = stop - PERIOD
+    servo = column(table, "v(servo)")
+    t_on = crossing_time(time, servo, 0.5)
+    if stop - t_on < settle + PERIOD:
+        raise MeasureError(f"the servo ran {1e6 * (stop - t_on):.2f} us, not {1e6 * (settle + PERIOD):.2f} us")
+    v1 = column(table, "v(xcore.v1p)") - column(table, "v(xcore.v1n)")
+    held = np.max(np.abs(v1[time >= start]))
+    if held > SERVO_V1:
+        raise MeasureError(f"the servo left {held:.3f} V on V1, more than {SERVO_V1} V")
+    difference = column(table, "v(xcore.vgp)") - column(table, "v(xcore.vgn)")
+    return -window_mean(time, difference, start, stop)
+
 
 def search_figures(table):
     time = column(table, "time")
@@ -117,86 +205,37 @@ def search_figures(table):
         "ib_op1": column(table, "v(xcore.ib_op1)"),
         "ib_trim": column(table, "v(xcore.ib_trim)"),
         "ib_op2": column(table, "v(xcore.ib_op2)"),
+        "ib_cmp": column(table, "v(xcore.ib_cmp)"),
         "cm1": (column(table, "v(xcore.v1p)") + column(table, "v(xcore.v1n)")) / 2,
         "cm2": (column(table, "v(xcore.v2p)") + column(table, "v(xcore.v2n)")) / 2,
     }
     startup = max(settle_time(time, value, t_min, t_release) for value in signals.values())
 
-    offset, code = residual_and_code(table, supply, t_ready)
     return {
         "cycles": (t_ready - t_release) / PERIOD,
-        "offset_uv": offset * 1e6,
+        "offset_uv": servo_offset(table) * 1e6,
         "startup_us": startup * 1e6,
-        "code": code,
+        "code": found_code(table, supply, time[-1]),
     }
 
 
-def residual_and_code(table, supply, t_ready):
-    """Input offset in the conversion set-up, averaged over 32 cycles from 8
-    cycles after READY, with the sign the opamp sees, and the found code."""
-    time = column(table, "time")
-    difference = column(table, "v(xcore.vgp)") - column(table, "v(xcore.vgn)")
-    offset = -window_mean(time, difference, t_ready + 8 * PERIOD, t_ready + 40 * PERIOD)
-    code = 0
-    for position in range(7):
-        level = window_mean(time, column(table, f"v(code{position})"), t_ready + PERIOD, t_ready + 2 * PERIOD)
-        code += (level > supply / 2) << position
-    return offset, code
-
-
 def search_offset_figures(table):
-    """The search bench's figures on the first integrator alone, where the
-    supply is up from the start and start-up is not judged."""
+    """The search on the first integrator alone, where the supply is up from
+    the start and start-up is not judged."""
     time = column(table, "time")
     supply = np.max(column(table, "v(vdd)"))
     t_release = crossing_time(time, column(table, "v(rst_n)"), supply / 2)
     t_ready = crossing_time(time, column(table, "v(ready)"), supply / 2, after=t_release)
-    offset, code = residual_and_code(table, supply, t_ready)
-    return {"cycles": (t_ready - t_release) / PERIOD, "offset_uv": offset * 1e6, "code": code}
-
-
-def convert_figures(table, cycles=800, skip=20):
-    time = column(table, "time")
-    clock = column(table, "v(clk)")
-    supply = np.max(clock)
-    t_ready = crossing_time(time, column(table, "v(ready)"), supply / 2)
-
-    # bits taken half a period after each CLK rising edge
-    edges = []
-    after = t_ready
-    while len(edges) < cycles:
-        edge = crossing_time(time, clock, supply / 2, after=after)
-        edges.append(edge)
-        after = edge + PERIOD / 2
-    samples = np.interp(np.array(edges) + PERIOD / 2, time, column(table, "v(bit)"))
-    bits = np.where(samples > supply / 2, 1.0, -1.0)
-    mean = sinc2_mean(bits)
-
-    start, stop = edges[skip], edges[-1] + PERIOD
-    bridge = window_mean(time, column(table, "i(vbrp)") - column(table, "i(vbrn)"), start, stop)
-    full_scale = window_mean(time, column(table, "i(vdacn)") - column(table, "i(vdacp)"), start, stop)
-    if full_scale <= 0:
-        raise MeasureError(f"reference full scale {full_scale:g} A is not positive")
-    expected = bridge / full_scale
-
-    inside = (time >= start) & (time <= stop)
-    v1 = column(table, "v(xcore.v1p)") - column(table, "v(xcore.v1n)")
-    supply_current = -window_mean(time, column(table, "i(vsup)"), start, stop)
-
     return {
-        "mean": mean,
-        "expected_mean": expected,
-        "mean_error_pct": 100 * abs(mean - expected) / 2,
-        "v1_peak_v": float(np.max(np.abs(v1[inside]))),
-        "idd_ua": supply_current * 1e6,
-        "full_scale_ua": full_scale * 1e6,
+        "cycles": (t_ready - t_release) / PERIOD,
+        "offset_uv": servo_offset(table) * 1e6,
+        "code": found_code(table, supply, time[-1]),
     }
 
 
 BENCHES = {
-    "search": ("search.dat", search_figures),
-    "search_offset": ("search.dat", search_offset_figures),
-    "convert": ("convert.dat", convert_figures),
+    "search": ("search.dat", search_figures, {"reset": RESET_WINDOW, "search": SEARCH_WINDOW}),
+    "search_offset": ("search.dat", search_offset_figures, None),
 }
 
 
@@ -205,11 +244,13 @@ def main(argv=None):
     if len(argv) != 1 or argv[0] not in BENCHES:
         print(f"usage: measure.py {'|'.join(BENCHES)}", file=sys.stderr)
         return 2
-    file_name, figures = BENCHES[argv[0]]
+    file_name, figures, windows = BENCHES[argv[0]]
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         values = figures(read_table(os.path.join(folder, file_name)))
-    except MeasureError as error:
+        if windows:
+            values.update(cost_figures(folder, windows))
+    except (MeasureError, OSError) as error:
         print(f"measure.py: {error}", file=sys.stderr)
         return 1
     for name, value in values.items():

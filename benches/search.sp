@@ -1,21 +1,69 @@
-HUTCAL start-up search: cycles, residual offset and start-up time
+HUTCAL start-up search: cycles, residual offset, start-up time and cost
 * ----------------------------------------------------------------------------
 * search.sp    supply ramp, reset, search, then offset in conversion
 * ----------------------------------------------------------------------------
 
 .include benches/hutcal_top.inc
 
-* offset: the opamp's input difference averaged over 32 conversion cycles,
-* from 8 cycles after READY, with the code the search found
+* ============================================================================
+* Clock and offset servo
+* ============================================================================
+
+* The clock stops low 244 cycles after the release, 4 to 5 cycles after the
+* search has ended, with the found code held and SEARCH low. The loop is then
+* frozen, and a slow servo (tau 0.15 us) pulls current into the first
+* integrator's virtual grounds until its differential output is near zero.
+* The input difference left is the opamp's offset in the conversion set-up,
+* with the half-step source off, and free of the loop's state.
+.param n_clock = {(t_rel-t_ramp)/1u + 244}
+.param t_guard = {t_rel + 235.5u}
+.param n_guard = 18
+.param t_stop  = {t_ramp + n_clock*1u}
+.param g_servo = 200u
+
+Vservo  servo 0     pwl(0 0 {t_stop+1u} 0 {t_stop+2u} 1)
+Bservp  0 xcore.vgp I = -{g_servo/2}*v(servo)*(v(xcore.v1p)-v(xcore.v1n))
+Bservn  0 xcore.vgn I =  {g_servo/2}*v(servo)*(v(xcore.v1p)-v(xcore.v1n))
+
+* ============================================================================
+* Simulator settings
+* ============================================================================
+
+* convstep: XSPICE input limiting cut steps to their minimum at clock edges.
+* cshunt, 0.1 fF on every node, and gear carried the supply ramp at slow_cold
+* (doc/failures.rst).
+.options convstep=1e3 convabsstep=1e3 cshunt=1e-16 method=gear
 
 .control
+set xtrtol=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-save v(vdd) v(rst_n) v(ready) v(xcore.vgp) v(xcore.vgn) v(xcore.v1p) v(xcore.v1n)
-+ v(xcore.v2p) v(xcore.v2n) v(xcore.ib_op1) v(xcore.ib_trim) v(xcore.ib_op2) v(xcore.ib_cmp)
+save v(vdd) v(clk) v(rst_n) v(ready) v(search) v(short) v(sample) v(bit) v(servo)
++ v(xcore.vgp) v(xcore.vgn) v(xcore.v1p) v(xcore.v1n) v(xcore.v2p) v(xcore.v2n)
++ v(xcore.ib_op1) v(xcore.ib_trim) v(xcore.ib_op2) v(xcore.ib_cmp)
 + v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-tran 20n 350u
-wrdata search.dat v(vdd) v(rst_n) v(ready) v(xcore.vgp) v(xcore.vgn) v(xcore.v1p) v(xcore.v1n) v(xcore.v2p) v(xcore.v2n) v(xcore.ib_op1) v(xcore.ib_trim) v(xcore.ib_op2) v(xcore.ib_cmp) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+
+* cost marks in us: the reset state from 25 to 65, the search state from 80
+* to 300, at every corner
+stop when time = 25u
+stop when time = 65u
+stop when time = 80u
+stop when time = 300u
+tran 50n 324u 0 200n
+echo "cost mark 25"
+rusage tranpoints traniter
+resume
+echo "cost mark 65"
+rusage tranpoints traniter
+resume
+echo "cost mark 80"
+rusage tranpoints traniter
+resume
+echo "cost mark 300"
+rusage tranpoints traniter
+resume
+show all : w > devices.txt
+wrdata search.dat v(vdd) v(clk) v(rst_n) v(ready) v(search) v(short) v(sample) v(bit) v(servo) v(xcore.vgp) v(xcore.vgn) v(xcore.v1p) v(xcore.v1n) v(xcore.v2p) v(xcore.v2n) v(xcore.ib_op1) v(xcore.ib_trim) v(xcore.ib_op2) v(xcore.ib_cmp) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 .endc
 .end

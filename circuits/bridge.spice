@@ -103,27 +103,39 @@ XMR15   right15 sel15   tapp    vss   sg13_lv_nmos w=20u    l=0.13u  ng=4  ad=3.
 * Trim decoder
 * ============================================================================
 
+* Predecoded: two 1-of-4 groups of active-low lines, then one NOR a segment.
+* The trim pins are static, so the decoder only costs devices.
 XI0     trim0_b trim0   vdd     vss     sg13g2_inv_1
 XI1     trim1_b trim1   vdd     vss     sg13g2_inv_1
 XI2     trim2_b trim2   vdd     vss     sg13g2_inv_1
 XI3     trim3_b trim3   vdd     vss     sg13g2_inv_1
 
-XA0     sel0    trim0_b trim1_b trim2_b trim3_b vdd     vss     sg13g2_and4_1
-XA1     sel1    trim0   trim1_b trim2_b trim3_b vdd     vss     sg13g2_and4_1
-XA2     sel2    trim0_b trim1   trim2_b trim3_b vdd     vss     sg13g2_and4_1
-XA3     sel3    trim0   trim1   trim2_b trim3_b vdd     vss     sg13g2_and4_1
-XA4     sel4    trim0_b trim1_b trim2   trim3_b vdd     vss     sg13g2_and4_1
-XA5     sel5    trim0   trim1_b trim2   trim3_b vdd     vss     sg13g2_and4_1
-XA6     sel6    trim0_b trim1   trim2   trim3_b vdd     vss     sg13g2_and4_1
-XA7     sel7    trim0   trim1   trim2   trim3_b vdd     vss     sg13g2_and4_1
-XA8     sel8    trim0_b trim1_b trim2_b trim3   vdd     vss     sg13g2_and4_1
-XA9     sel9    trim0   trim1_b trim2_b trim3   vdd     vss     sg13g2_and4_1
-XA10    sel10   trim0_b trim1   trim2_b trim3   vdd     vss     sg13g2_and4_1
-XA11    sel11   trim0   trim1   trim2_b trim3   vdd     vss     sg13g2_and4_1
-XA12    sel12   trim0_b trim1_b trim2   trim3   vdd     vss     sg13g2_and4_1
-XA13    sel13   trim0   trim1_b trim2   trim3   vdd     vss     sg13g2_and4_1
-XA14    sel14   trim0_b trim1   trim2   trim3   vdd     vss     sg13g2_and4_1
-XA15    sel15   trim0   trim1   trim2   trim3   vdd     vss     sg13g2_and4_1
+XPL0    low0_b  trim0_b trim1_b vdd     vss     sg13g2_nand2_1
+XPL1    low1_b  trim0   trim1_b vdd     vss     sg13g2_nand2_1
+XPL2    low2_b  trim0_b trim1   vdd     vss     sg13g2_nand2_1
+XPL3    low3_b  trim0   trim1   vdd     vss     sg13g2_nand2_1
+
+XPH0    high0_b trim2_b trim3_b vdd     vss     sg13g2_nand2_1
+XPH1    high1_b trim2   trim3_b vdd     vss     sg13g2_nand2_1
+XPH2    high2_b trim2_b trim3   vdd     vss     sg13g2_nand2_1
+XPH3    high3_b trim2   trim3   vdd     vss     sg13g2_nand2_1
+
+XS0     sel0    low0_b  high0_b vdd     vss     sg13g2_nor2_1
+XS1     sel1    low1_b  high0_b vdd     vss     sg13g2_nor2_1
+XS2     sel2    low2_b  high0_b vdd     vss     sg13g2_nor2_1
+XS3     sel3    low3_b  high0_b vdd     vss     sg13g2_nor2_1
+XS4     sel4    low0_b  high1_b vdd     vss     sg13g2_nor2_1
+XS5     sel5    low1_b  high1_b vdd     vss     sg13g2_nor2_1
+XS6     sel6    low2_b  high1_b vdd     vss     sg13g2_nor2_1
+XS7     sel7    low3_b  high1_b vdd     vss     sg13g2_nor2_1
+XS8     sel8    low0_b  high2_b vdd     vss     sg13g2_nor2_1
+XS9     sel9    low1_b  high2_b vdd     vss     sg13g2_nor2_1
+XS10    sel10   low2_b  high2_b vdd     vss     sg13g2_nor2_1
+XS11    sel11   low3_b  high2_b vdd     vss     sg13g2_nor2_1
+XS12    sel12   low0_b  high3_b vdd     vss     sg13g2_nor2_1
+XS13    sel13   low1_b  high3_b vdd     vss     sg13g2_nor2_1
+XS14    sel14   low2_b  high3_b vdd     vss     sg13g2_nor2_1
+XS15    sel15   low3_b  high3_b vdd     vss     sg13g2_nor2_1
 
 * ============================================================================
 * Tap switches and search tie

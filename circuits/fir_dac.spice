@@ -2,94 +2,98 @@
 * fir_dac.spice   4-tap resistive FIR-DAC with transistor flip-flops
 * ----------------------------------------------------------------------------
 
-.subckt fir_dac vdd vss dclk bit search outp outn c1p c1n c2p c2n c3p c3n
-
-* ============================================================================
-* Clock buffer
-* ============================================================================
-
-XCK1    clkb    dclk    vdd     vss     sg13g2_inv_2
-XCK2    clk     clkb    vdd     vss     sg13g2_inv_2
+.subckt fir_dac vdd vss ph1 ph1b bit search outp outn c1p c1n c2p c2n c3p c3n
 
 * ============================================================================
 * Shift chain
 * ============================================================================
 
 * Transmission-gate master-slave flip-flops capture on the rising edge of
-* dclk. The master is transparent while dclk is low. Feedback gates open
-* only while the forward gate is shut, so no node is overdriven.
+* phase 1, after phase 2 has opened. The master is transparent while phase 1
+* is low. Feedback gates open only while the forward gate is shut, so no node
+* is overdriven. The slave's output gate is a NOR with search (XF*C): while search
+* is high phase 1 is held low, the slave loop holds d = 0, and every tap is
+* cleared, also through a slow supply ramp.
 
-* flip-flop 1, minimum logic devices
-XF11    bit     clkb    m1a     vss   sg13_lv_nmos w=0.5u   l=0.13u  ng=1  ad=0.17p    as=0.17p    pd=1.68u    ps=1.68u
-XF12    bit     clk     m1a     vdd   sg13_lv_pmos w=0.5u   l=0.13u  ng=1  ad=0.17p    as=0.17p    pd=1.68u    ps=1.68u
-XF13    m1b     m1a     vss     vss   sg13_lv_nmos w=0.5u   l=0.13u  ng=1  ad=0.17p    as=0.17p    pd=1.68u    ps=1.68u
-XF14    m1b     m1a     vdd     vdd   sg13_lv_pmos w=1u     l=0.13u  ng=1  ad=0.34p    as=0.34p    pd=2.68u    ps=2.68u
-XF15    m1f     m1b     vss     vss   sg13_lv_nmos w=0.3u   l=0.13u  ng=1  ad=0.102p   as=0.102p   pd=1.28u    ps=1.28u
-XF16    m1f     m1b     vdd     vdd   sg13_lv_pmos w=0.5u   l=0.13u  ng=1  ad=0.17p    as=0.17p    pd=1.68u    ps=1.68u
-XF17    m1f     clk     m1a     vss   sg13_lv_nmos w=0.3u   l=0.13u  ng=1  ad=0.102p   as=0.102p   pd=1.28u    ps=1.28u
-XF18    m1f     clkb    m1a     vdd   sg13_lv_pmos w=0.3u   l=0.13u  ng=1  ad=0.102p   as=0.102p   pd=1.28u    ps=1.28u
-XF19    m1b     clk     d1b     vss   sg13_lv_nmos w=0.5u   l=0.13u  ng=1  ad=0.17p    as=0.17p    pd=1.68u    ps=1.68u
-XF110   m1b     clkb    d1b     vdd   sg13_lv_pmos w=0.5u   l=0.13u  ng=1  ad=0.17p    as=0.17p    pd=1.68u    ps=1.68u
-XF111   d1      d1b     vss     vss   sg13_lv_nmos w=0.5u   l=0.13u  ng=1  ad=0.17p    as=0.17p    pd=1.68u    ps=1.68u
-XF112   d1      d1b     vdd     vdd   sg13_lv_pmos w=1u     l=0.13u  ng=1  ad=0.34p    as=0.34p    pd=2.68u    ps=2.68u
-XF113   s1f     d1      vss     vss   sg13_lv_nmos w=0.3u   l=0.13u  ng=1  ad=0.102p   as=0.102p   pd=1.28u    ps=1.28u
-XF114   s1f     d1      vdd     vdd   sg13_lv_pmos w=0.5u   l=0.13u  ng=1  ad=0.17p    as=0.17p    pd=1.68u    ps=1.68u
-XF115   s1f     clkb    d1b     vss   sg13_lv_nmos w=0.3u   l=0.13u  ng=1  ad=0.102p   as=0.102p   pd=1.28u    ps=1.28u
-XF116   s1f     clk     d1b     vdd   sg13_lv_pmos w=0.3u   l=0.13u  ng=1  ad=0.102p   as=0.102p   pd=1.28u    ps=1.28u
+* flip-flop 1
+XF11    bit     ph1b    m1a     vss   sg13_lv_nmos w=0.5u   l=0.13u  ng=1  ad=0.17p   as=0.17p   pd=1.68u    ps=1.68u
+XF12    bit     ph1     m1a     vdd   sg13_lv_pmos w=0.5u   l=0.13u  ng=1  ad=0.17p   as=0.17p   pd=1.68u    ps=1.68u
+XF13    m1b     m1a     vss     vss   sg13_lv_nmos w=0.5u   l=0.13u  ng=1  ad=0.17p   as=0.17p   pd=1.68u    ps=1.68u
+XF14    m1b     m1a     vdd     vdd   sg13_lv_pmos w=1u     l=0.13u  ng=1  ad=0.34p   as=0.34p   pd=2.68u    ps=2.68u
+XF15    m1f     m1b     vss     vss   sg13_lv_nmos w=0.3u   l=0.13u  ng=1  ad=0.102p  as=0.102p  pd=1.28u    ps=1.28u
+XF16    m1f     m1b     vdd     vdd   sg13_lv_pmos w=0.5u   l=0.13u  ng=1  ad=0.17p   as=0.17p   pd=1.68u    ps=1.68u
+XF17    m1f     ph1     m1a     vss   sg13_lv_nmos w=0.3u   l=0.13u  ng=1  ad=0.102p  as=0.102p  pd=1.28u    ps=1.28u
+XF18    m1f     ph1b    m1a     vdd   sg13_lv_pmos w=0.3u   l=0.13u  ng=1  ad=0.102p  as=0.102p  pd=1.28u    ps=1.28u
+XF19    m1b     ph1     d1b     vss   sg13_lv_nmos w=0.5u   l=0.13u  ng=1  ad=0.17p   as=0.17p   pd=1.68u    ps=1.68u
+XF110   m1b     ph1b    d1b     vdd   sg13_lv_pmos w=0.5u   l=0.13u  ng=1  ad=0.17p   as=0.17p   pd=1.68u    ps=1.68u
+XF1C1   x1c     search  vdd     vdd   sg13_lv_pmos w=1u     l=0.13u  ng=1  ad=0.34p   as=0.34p   pd=2.68u    ps=2.68u
+XF1C2   d1      d1b     x1c     vdd   sg13_lv_pmos w=1u     l=0.13u  ng=1  ad=0.34p   as=0.34p   pd=2.68u    ps=2.68u
+XF1C3   d1      d1b     vss     vss   sg13_lv_nmos w=0.5u   l=0.13u  ng=1  ad=0.17p   as=0.17p   pd=1.68u    ps=1.68u
+XF1C4   d1      search  vss     vss   sg13_lv_nmos w=0.5u   l=0.13u  ng=1  ad=0.17p   as=0.17p   pd=1.68u    ps=1.68u
+XF112   s1f     d1      vss     vss   sg13_lv_nmos w=0.3u   l=0.13u  ng=1  ad=0.102p  as=0.102p  pd=1.28u    ps=1.28u
+XF113   s1f     d1      vdd     vdd   sg13_lv_pmos w=0.5u   l=0.13u  ng=1  ad=0.17p   as=0.17p   pd=1.68u    ps=1.68u
+XF114   s1f     ph1b    d1b     vss   sg13_lv_nmos w=0.3u   l=0.13u  ng=1  ad=0.102p  as=0.102p  pd=1.28u    ps=1.28u
+XF115   s1f     ph1     d1b     vdd   sg13_lv_pmos w=0.3u   l=0.13u  ng=1  ad=0.102p  as=0.102p  pd=1.28u    ps=1.28u
 
-* flip-flop 2, minimum logic devices
-XF21    d1      clkb    m2a     vss   sg13_lv_nmos w=0.5u   l=0.13u  ng=1  ad=0.17p    as=0.17p    pd=1.68u    ps=1.68u
-XF22    d1      clk     m2a     vdd   sg13_lv_pmos w=0.5u   l=0.13u  ng=1  ad=0.17p    as=0.17p    pd=1.68u    ps=1.68u
-XF23    m2b     m2a     vss     vss   sg13_lv_nmos w=0.5u   l=0.13u  ng=1  ad=0.17p    as=0.17p    pd=1.68u    ps=1.68u
-XF24    m2b     m2a     vdd     vdd   sg13_lv_pmos w=1u     l=0.13u  ng=1  ad=0.34p    as=0.34p    pd=2.68u    ps=2.68u
-XF25    m2f     m2b     vss     vss   sg13_lv_nmos w=0.3u   l=0.13u  ng=1  ad=0.102p   as=0.102p   pd=1.28u    ps=1.28u
-XF26    m2f     m2b     vdd     vdd   sg13_lv_pmos w=0.5u   l=0.13u  ng=1  ad=0.17p    as=0.17p    pd=1.68u    ps=1.68u
-XF27    m2f     clk     m2a     vss   sg13_lv_nmos w=0.3u   l=0.13u  ng=1  ad=0.102p   as=0.102p   pd=1.28u    ps=1.28u
-XF28    m2f     clkb    m2a     vdd   sg13_lv_pmos w=0.3u   l=0.13u  ng=1  ad=0.102p   as=0.102p   pd=1.28u    ps=1.28u
-XF29    m2b     clk     d2b     vss   sg13_lv_nmos w=0.5u   l=0.13u  ng=1  ad=0.17p    as=0.17p    pd=1.68u    ps=1.68u
-XF210   m2b     clkb    d2b     vdd   sg13_lv_pmos w=0.5u   l=0.13u  ng=1  ad=0.17p    as=0.17p    pd=1.68u    ps=1.68u
-XF211   d2      d2b     vss     vss   sg13_lv_nmos w=0.5u   l=0.13u  ng=1  ad=0.17p    as=0.17p    pd=1.68u    ps=1.68u
-XF212   d2      d2b     vdd     vdd   sg13_lv_pmos w=1u     l=0.13u  ng=1  ad=0.34p    as=0.34p    pd=2.68u    ps=2.68u
-XF213   s2f     d2      vss     vss   sg13_lv_nmos w=0.3u   l=0.13u  ng=1  ad=0.102p   as=0.102p   pd=1.28u    ps=1.28u
-XF214   s2f     d2      vdd     vdd   sg13_lv_pmos w=0.5u   l=0.13u  ng=1  ad=0.17p    as=0.17p    pd=1.68u    ps=1.68u
-XF215   s2f     clkb    d2b     vss   sg13_lv_nmos w=0.3u   l=0.13u  ng=1  ad=0.102p   as=0.102p   pd=1.28u    ps=1.28u
-XF216   s2f     clk     d2b     vdd   sg13_lv_pmos w=0.3u   l=0.13u  ng=1  ad=0.102p   as=0.102p   pd=1.28u    ps=1.28u
+* flip-flop 2
+XF21    d1      ph1b    m2a     vss   sg13_lv_nmos w=0.5u   l=0.13u  ng=1  ad=0.17p   as=0.17p   pd=1.68u    ps=1.68u
+XF22    d1      ph1     m2a     vdd   sg13_lv_pmos w=0.5u   l=0.13u  ng=1  ad=0.17p   as=0.17p   pd=1.68u    ps=1.68u
+XF23    m2b     m2a     vss     vss   sg13_lv_nmos w=0.5u   l=0.13u  ng=1  ad=0.17p   as=0.17p   pd=1.68u    ps=1.68u
+XF24    m2b     m2a     vdd     vdd   sg13_lv_pmos w=1u     l=0.13u  ng=1  ad=0.34p   as=0.34p   pd=2.68u    ps=2.68u
+XF25    m2f     m2b     vss     vss   sg13_lv_nmos w=0.3u   l=0.13u  ng=1  ad=0.102p  as=0.102p  pd=1.28u    ps=1.28u
+XF26    m2f     m2b     vdd     vdd   sg13_lv_pmos w=0.5u   l=0.13u  ng=1  ad=0.17p   as=0.17p   pd=1.68u    ps=1.68u
+XF27    m2f     ph1     m2a     vss   sg13_lv_nmos w=0.3u   l=0.13u  ng=1  ad=0.102p  as=0.102p  pd=1.28u    ps=1.28u
+XF28    m2f     ph1b    m2a     vdd   sg13_lv_pmos w=0.3u   l=0.13u  ng=1  ad=0.102p  as=0.102p  pd=1.28u    ps=1.28u
+XF29    m2b     ph1     d2b     vss   sg13_lv_nmos w=0.5u   l=0.13u  ng=1  ad=0.17p   as=0.17p   pd=1.68u    ps=1.68u
+XF210   m2b     ph1b    d2b     vdd   sg13_lv_pmos w=0.5u   l=0.13u  ng=1  ad=0.17p   as=0.17p   pd=1.68u    ps=1.68u
+XF2C1   x2c     search  vdd     vdd   sg13_lv_pmos w=1u     l=0.13u  ng=1  ad=0.34p   as=0.34p   pd=2.68u    ps=2.68u
+XF2C2   d2      d2b     x2c     vdd   sg13_lv_pmos w=1u     l=0.13u  ng=1  ad=0.34p   as=0.34p   pd=2.68u    ps=2.68u
+XF2C3   d2      d2b     vss     vss   sg13_lv_nmos w=0.5u   l=0.13u  ng=1  ad=0.17p   as=0.17p   pd=1.68u    ps=1.68u
+XF2C4   d2      search  vss     vss   sg13_lv_nmos w=0.5u   l=0.13u  ng=1  ad=0.17p   as=0.17p   pd=1.68u    ps=1.68u
+XF212   s2f     d2      vss     vss   sg13_lv_nmos w=0.3u   l=0.13u  ng=1  ad=0.102p  as=0.102p  pd=1.28u    ps=1.28u
+XF213   s2f     d2      vdd     vdd   sg13_lv_pmos w=0.5u   l=0.13u  ng=1  ad=0.17p   as=0.17p   pd=1.68u    ps=1.68u
+XF214   s2f     ph1b    d2b     vss   sg13_lv_nmos w=0.3u   l=0.13u  ng=1  ad=0.102p  as=0.102p  pd=1.28u    ps=1.28u
+XF215   s2f     ph1     d2b     vdd   sg13_lv_pmos w=0.3u   l=0.13u  ng=1  ad=0.102p  as=0.102p  pd=1.28u    ps=1.28u
 
-* flip-flop 3, minimum logic devices
-XF31    d2      clkb    m3a     vss   sg13_lv_nmos w=0.5u   l=0.13u  ng=1  ad=0.17p    as=0.17p    pd=1.68u    ps=1.68u
-XF32    d2      clk     m3a     vdd   sg13_lv_pmos w=0.5u   l=0.13u  ng=1  ad=0.17p    as=0.17p    pd=1.68u    ps=1.68u
-XF33    m3b     m3a     vss     vss   sg13_lv_nmos w=0.5u   l=0.13u  ng=1  ad=0.17p    as=0.17p    pd=1.68u    ps=1.68u
-XF34    m3b     m3a     vdd     vdd   sg13_lv_pmos w=1u     l=0.13u  ng=1  ad=0.34p    as=0.34p    pd=2.68u    ps=2.68u
-XF35    m3f     m3b     vss     vss   sg13_lv_nmos w=0.3u   l=0.13u  ng=1  ad=0.102p   as=0.102p   pd=1.28u    ps=1.28u
-XF36    m3f     m3b     vdd     vdd   sg13_lv_pmos w=0.5u   l=0.13u  ng=1  ad=0.17p    as=0.17p    pd=1.68u    ps=1.68u
-XF37    m3f     clk     m3a     vss   sg13_lv_nmos w=0.3u   l=0.13u  ng=1  ad=0.102p   as=0.102p   pd=1.28u    ps=1.28u
-XF38    m3f     clkb    m3a     vdd   sg13_lv_pmos w=0.3u   l=0.13u  ng=1  ad=0.102p   as=0.102p   pd=1.28u    ps=1.28u
-XF39    m3b     clk     d3b     vss   sg13_lv_nmos w=0.5u   l=0.13u  ng=1  ad=0.17p    as=0.17p    pd=1.68u    ps=1.68u
-XF310   m3b     clkb    d3b     vdd   sg13_lv_pmos w=0.5u   l=0.13u  ng=1  ad=0.17p    as=0.17p    pd=1.68u    ps=1.68u
-XF311   d3      d3b     vss     vss   sg13_lv_nmos w=0.5u   l=0.13u  ng=1  ad=0.17p    as=0.17p    pd=1.68u    ps=1.68u
-XF312   d3      d3b     vdd     vdd   sg13_lv_pmos w=1u     l=0.13u  ng=1  ad=0.34p    as=0.34p    pd=2.68u    ps=2.68u
-XF313   s3f     d3      vss     vss   sg13_lv_nmos w=0.3u   l=0.13u  ng=1  ad=0.102p   as=0.102p   pd=1.28u    ps=1.28u
-XF314   s3f     d3      vdd     vdd   sg13_lv_pmos w=0.5u   l=0.13u  ng=1  ad=0.17p    as=0.17p    pd=1.68u    ps=1.68u
-XF315   s3f     clkb    d3b     vss   sg13_lv_nmos w=0.3u   l=0.13u  ng=1  ad=0.102p   as=0.102p   pd=1.28u    ps=1.28u
-XF316   s3f     clk     d3b     vdd   sg13_lv_pmos w=0.3u   l=0.13u  ng=1  ad=0.102p   as=0.102p   pd=1.28u    ps=1.28u
+* flip-flop 3
+XF31    d2      ph1b    m3a     vss   sg13_lv_nmos w=0.5u   l=0.13u  ng=1  ad=0.17p   as=0.17p   pd=1.68u    ps=1.68u
+XF32    d2      ph1     m3a     vdd   sg13_lv_pmos w=0.5u   l=0.13u  ng=1  ad=0.17p   as=0.17p   pd=1.68u    ps=1.68u
+XF33    m3b     m3a     vss     vss   sg13_lv_nmos w=0.5u   l=0.13u  ng=1  ad=0.17p   as=0.17p   pd=1.68u    ps=1.68u
+XF34    m3b     m3a     vdd     vdd   sg13_lv_pmos w=1u     l=0.13u  ng=1  ad=0.34p   as=0.34p   pd=2.68u    ps=2.68u
+XF35    m3f     m3b     vss     vss   sg13_lv_nmos w=0.3u   l=0.13u  ng=1  ad=0.102p  as=0.102p  pd=1.28u    ps=1.28u
+XF36    m3f     m3b     vdd     vdd   sg13_lv_pmos w=0.5u   l=0.13u  ng=1  ad=0.17p   as=0.17p   pd=1.68u    ps=1.68u
+XF37    m3f     ph1     m3a     vss   sg13_lv_nmos w=0.3u   l=0.13u  ng=1  ad=0.102p  as=0.102p  pd=1.28u    ps=1.28u
+XF38    m3f     ph1b    m3a     vdd   sg13_lv_pmos w=0.3u   l=0.13u  ng=1  ad=0.102p  as=0.102p  pd=1.28u    ps=1.28u
+XF39    m3b     ph1     d3b     vss   sg13_lv_nmos w=0.5u   l=0.13u  ng=1  ad=0.17p   as=0.17p   pd=1.68u    ps=1.68u
+XF310   m3b     ph1b    d3b     vdd   sg13_lv_pmos w=0.5u   l=0.13u  ng=1  ad=0.17p   as=0.17p   pd=1.68u    ps=1.68u
+XF3C1   x3c     search  vdd     vdd   sg13_lv_pmos w=1u     l=0.13u  ng=1  ad=0.34p   as=0.34p   pd=2.68u    ps=2.68u
+XF3C2   d3      d3b     x3c     vdd   sg13_lv_pmos w=1u     l=0.13u  ng=1  ad=0.34p   as=0.34p   pd=2.68u    ps=2.68u
+XF3C3   d3      d3b     vss     vss   sg13_lv_nmos w=0.5u   l=0.13u  ng=1  ad=0.17p   as=0.17p   pd=1.68u    ps=1.68u
+XF3C4   d3      search  vss     vss   sg13_lv_nmos w=0.5u   l=0.13u  ng=1  ad=0.17p   as=0.17p   pd=1.68u    ps=1.68u
+XF312   s3f     d3      vss     vss   sg13_lv_nmos w=0.3u   l=0.13u  ng=1  ad=0.102p  as=0.102p  pd=1.28u    ps=1.28u
+XF313   s3f     d3      vdd     vdd   sg13_lv_pmos w=0.5u   l=0.13u  ng=1  ad=0.17p   as=0.17p   pd=1.68u    ps=1.68u
+XF314   s3f     ph1b    d3b     vss   sg13_lv_nmos w=0.3u   l=0.13u  ng=1  ad=0.102p  as=0.102p  pd=1.28u    ps=1.28u
+XF315   s3f     ph1     d3b     vdd   sg13_lv_pmos w=0.3u   l=0.13u  ng=1  ad=0.102p  as=0.102p  pd=1.28u    ps=1.28u
 
-* flip-flop 4, minimum logic devices
-XF41    d3      clkb    m4a     vss   sg13_lv_nmos w=0.5u   l=0.13u  ng=1  ad=0.17p    as=0.17p    pd=1.68u    ps=1.68u
-XF42    d3      clk     m4a     vdd   sg13_lv_pmos w=0.5u   l=0.13u  ng=1  ad=0.17p    as=0.17p    pd=1.68u    ps=1.68u
-XF43    m4b     m4a     vss     vss   sg13_lv_nmos w=0.5u   l=0.13u  ng=1  ad=0.17p    as=0.17p    pd=1.68u    ps=1.68u
-XF44    m4b     m4a     vdd     vdd   sg13_lv_pmos w=1u     l=0.13u  ng=1  ad=0.34p    as=0.34p    pd=2.68u    ps=2.68u
-XF45    m4f     m4b     vss     vss   sg13_lv_nmos w=0.3u   l=0.13u  ng=1  ad=0.102p   as=0.102p   pd=1.28u    ps=1.28u
-XF46    m4f     m4b     vdd     vdd   sg13_lv_pmos w=0.5u   l=0.13u  ng=1  ad=0.17p    as=0.17p    pd=1.68u    ps=1.68u
-XF47    m4f     clk     m4a     vss   sg13_lv_nmos w=0.3u   l=0.13u  ng=1  ad=0.102p   as=0.102p   pd=1.28u    ps=1.28u
-XF48    m4f     clkb    m4a     vdd   sg13_lv_pmos w=0.3u   l=0.13u  ng=1  ad=0.102p   as=0.102p   pd=1.28u    ps=1.28u
-XF49    m4b     clk     d4b     vss   sg13_lv_nmos w=0.5u   l=0.13u  ng=1  ad=0.17p    as=0.17p    pd=1.68u    ps=1.68u
-XF410   m4b     clkb    d4b     vdd   sg13_lv_pmos w=0.5u   l=0.13u  ng=1  ad=0.17p    as=0.17p    pd=1.68u    ps=1.68u
-XF411   d4      d4b     vss     vss   sg13_lv_nmos w=0.5u   l=0.13u  ng=1  ad=0.17p    as=0.17p    pd=1.68u    ps=1.68u
-XF412   d4      d4b     vdd     vdd   sg13_lv_pmos w=1u     l=0.13u  ng=1  ad=0.34p    as=0.34p    pd=2.68u    ps=2.68u
-XF413   s4f     d4      vss     vss   sg13_lv_nmos w=0.3u   l=0.13u  ng=1  ad=0.102p   as=0.102p   pd=1.28u    ps=1.28u
-XF414   s4f     d4      vdd     vdd   sg13_lv_pmos w=0.5u   l=0.13u  ng=1  ad=0.17p    as=0.17p    pd=1.68u    ps=1.68u
-XF415   s4f     clkb    d4b     vss   sg13_lv_nmos w=0.3u   l=0.13u  ng=1  ad=0.102p   as=0.102p   pd=1.28u    ps=1.28u
-XF416   s4f     clk     d4b     vdd   sg13_lv_pmos w=0.3u   l=0.13u  ng=1  ad=0.102p   as=0.102p   pd=1.28u    ps=1.28u
+* flip-flop 4
+XF41    d3      ph1b    m4a     vss   sg13_lv_nmos w=0.5u   l=0.13u  ng=1  ad=0.17p   as=0.17p   pd=1.68u    ps=1.68u
+XF42    d3      ph1     m4a     vdd   sg13_lv_pmos w=0.5u   l=0.13u  ng=1  ad=0.17p   as=0.17p   pd=1.68u    ps=1.68u
+XF43    m4b     m4a     vss     vss   sg13_lv_nmos w=0.5u   l=0.13u  ng=1  ad=0.17p   as=0.17p   pd=1.68u    ps=1.68u
+XF44    m4b     m4a     vdd     vdd   sg13_lv_pmos w=1u     l=0.13u  ng=1  ad=0.34p   as=0.34p   pd=2.68u    ps=2.68u
+XF45    m4f     m4b     vss     vss   sg13_lv_nmos w=0.3u   l=0.13u  ng=1  ad=0.102p  as=0.102p  pd=1.28u    ps=1.28u
+XF46    m4f     m4b     vdd     vdd   sg13_lv_pmos w=0.5u   l=0.13u  ng=1  ad=0.17p   as=0.17p   pd=1.68u    ps=1.68u
+XF47    m4f     ph1     m4a     vss   sg13_lv_nmos w=0.3u   l=0.13u  ng=1  ad=0.102p  as=0.102p  pd=1.28u    ps=1.28u
+XF48    m4f     ph1b    m4a     vdd   sg13_lv_pmos w=0.3u   l=0.13u  ng=1  ad=0.102p  as=0.102p  pd=1.28u    ps=1.28u
+XF49    m4b     ph1     d4b     vss   sg13_lv_nmos w=0.5u   l=0.13u  ng=1  ad=0.17p   as=0.17p   pd=1.68u    ps=1.68u
+XF410   m4b     ph1b    d4b     vdd   sg13_lv_pmos w=0.5u   l=0.13u  ng=1  ad=0.17p   as=0.17p   pd=1.68u    ps=1.68u
+XF4C1   x4c     search  vdd     vdd   sg13_lv_pmos w=1u     l=0.13u  ng=1  ad=0.34p   as=0.34p   pd=2.68u    ps=2.68u
+XF4C2   d4      d4b     x4c     vdd   sg13_lv_pmos w=1u     l=0.13u  ng=1  ad=0.34p   as=0.34p   pd=2.68u    ps=2.68u
+XF4C3   d4      d4b     vss     vss   sg13_lv_nmos w=0.5u   l=0.13u  ng=1  ad=0.17p   as=0.17p   pd=1.68u    ps=1.68u
+XF4C4   d4      search  vss     vss   sg13_lv_nmos w=0.5u   l=0.13u  ng=1  ad=0.17p   as=0.17p   pd=1.68u    ps=1.68u
+XF412   s4f     d4      vss     vss   sg13_lv_nmos w=0.3u   l=0.13u  ng=1  ad=0.102p  as=0.102p  pd=1.28u    ps=1.28u
+XF413   s4f     d4      vdd     vdd   sg13_lv_pmos w=0.5u   l=0.13u  ng=1  ad=0.17p   as=0.17p   pd=1.68u    ps=1.68u
+XF414   s4f     ph1b    d4b     vss   sg13_lv_nmos w=0.3u   l=0.13u  ng=1  ad=0.102p  as=0.102p  pd=1.28u    ps=1.28u
+XF415   s4f     ph1     d4b     vdd   sg13_lv_pmos w=0.3u   l=0.13u  ng=1  ad=0.102p  as=0.102p  pd=1.28u    ps=1.28u
 
 * ============================================================================
 * Compensation tap drivers

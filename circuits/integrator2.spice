@@ -4,7 +4,7 @@
 
 * Compensation capacitor sides (wc1..wc3) follow the tap weights 0.133, 0.089
 * and 0.044 of C_int2 (16 units of 74.6 fF); change them here.
-.subckt integrator2 vdd vss ib v1p v1n v2p v2n ph1 ph1b ph2 ph2b rst c1p c1n c2p c2n c3p c3n
+.subckt integrator2 vdd vss ib v1p v1n v2p v2n ph1 ph1b ph2 rst c1p c1n c2p c2n c3p c3n
 + wc1=10.2u wc2=8.3u wc3=5.9u
 
 * ============================================================================

@@ -52,12 +52,15 @@ The pins are listed below.
 3.1 Conversion
 ~~~~~~~~~~~~~~
 
-The comparator decides sign(V1 + V2) at each CLK rising edge. Four flip-flops capture the decision half
-a period later and drive one DAC unit each per side: 2r to VDD or r to VSS (r = 250 kohm rppd), so each
-unit sources or sinks exactly VDD/(3r) at the VDD/3 virtual ground and the full scale is
-I_FS = 8 VDD/(3r), 12.8 uA at 1.2 V. The second integrator is switched-capacitor. The taps d1, d2 and
-d3 reach its virtual grounds through capacitors in the ratio 3:2:1, which compensates the DAC's
-delay. The loop coefficients come from ``model/loop.py`` and are listed below.
+The comparator is a StrongARM latch with two input pairs, one on V1 and one on V2, of equal size, so it
+decides sign(V1 + V2) with k2/k1 = 1 at equal common modes. It fires while CLK is low and holds its
+decision in an SR latch until the next strobe. The FIR-DAC's four flip-flops capture the decision on
+phase 1, after the next CLK rising edge, and drive one unit each per side: 2r to VDD or r to VSS
+(r = 250 kohm rppd), so each unit sources or sinks exactly VDD/(3r) at the VDD/3 virtual ground and the
+full scale is I_FS = 8 VDD/(3r), 12.8 uA at 1.2 V. The second integrator is switched-capacitor: phase 1
+(CLK high) samples V1, phase 2 (CLK low) moves the charge into C_int2. The taps d1, d2 and d3 reach its
+virtual grounds through capacitors in the ratio 3:2:1, which compensates the DAC's delay. The loop
+coefficients come from ``model/loop.py`` and are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -73,80 +76,123 @@ delay. The loop coefficients come from ``model/loop.py`` and are listed below.
      - C_S2 / C_int2 = 1/16
    * - k2 / k1
      - 0.25
-     - equal comparator sum capacitors for V1 and V2
+     - V1 + V2 at the comparator's equal input pairs, with V2 scaled by C_int2
    * - c
      - 1
      - C_c1, C_c2, C_c3 = 0.133, 0.089, 0.044 of C_int2
 
 In that model the quantisation noise falls at 41 dB/decade, the first-stage peak is half of the
 full-scale step a cycle (0.21 V differential at 1.2 V), and the loop stays stable with a1 from 0.7 to
-1.4 times nominal.
+1.4 times nominal. The V2 pair's weight follows opamp2's output common mode, which moves with its
+differential output, so it falls to 0.6 to 0.8 at slow_cold and rises to 1.1 to 1.3 at fast_hot (design
+review, D17). The convert bench's first-integrator peak covers it.
 
 3.2 Start-up search
 ~~~~~~~~~~~~~~~~~~~
 
-Under reset the logic holds the search set-up with SHORT high. Once RST_N is released and synchronised,
-the search sets CODE[6:0] bit by bit from the MSB. In each step SHORT shorts the first opamp's outputs
-and its first-stage outputs for one cycle, and 33 cycles after the step began the logic reads the
-comparator: a positive output clears the bit under test. During the search the bridge taps are shorted
-to each other and both opamp inputs are tied to one Kelvin contact on that short, the DAC is tri-stated,
-C_int1 is disconnected, the second integrator is held in reset and a half-unit source lowers the
-offset by half a step, so the result rounds. The sequence takes 2 cycles of reset synchronisation and 7
-steps of 33 cycles, so READY rises 232.5 cycles after RST_N is released, as a run of the logic in
-ngspice's d_cosim against a behavioural comparator showed.
+Under reset the logic holds the search set-up with SHORT high, and its outputs take their reset values
+as soon as RST_N is low, before any CLK edge. Once RST_N is released and synchronised, the search sets
+CODE[6:0] bit by bit from the MSB in steps of 34 cycles. SHORT shorts the first opamp's outputs and its
+first-stage outputs and clears the comparator's SR latch for one cycle. On the 32nd rising edge after
+the release SAMPLE rises, the comparator fires once in that cycle's CLK-low half, and the next rising
+edge reads BIT: a positive output clears the bit under test. During the search the bridge taps are
+shorted to each other and both opamp inputs are tied to one Kelvin contact on that short, the FIR-DAC is
+tri-stated with its taps cleared, C_int1 is disconnected, the second integrator is held in reset with
+both phases low, and a half-unit source lowers the offset by half a step, so the result rounds. READY
+rises 239.5 cycles after RST_N is released, in the search bench at every corner.
 
 The trim current flows through 2.25 kohm rppd resistors at the input pair's sources, so a step is
-I times R and flat in temperature. The step is listed below, from the trim-step bench on the schematic.
+I times R and flat in temperature. The step and range are listed in doc/search_offsets.rst from the
+planted-offset runs.
+
+3.3 Signals
+~~~~~~~~~~~
+
+The core's digital inputs each enter through a gate of its own. The clock gate holds both phases of the
+second integrator and the FIR-DAC clock while SEARCH is high, and strobes the comparator only while
+SAMPLE is high, so in the search only CLK's first gates and the one strobe of each step switch. The
+signals between the logic and the core are listed below.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Step (uV)
-     - Range (mV)
-   * - typical
-     - 72.0
-     - +4.60 / -4.52
-   * - slow_cold
-     - 78.1
-     - +4.95 / -4.88
-   * - fast_hot
-     - 65.2
-     - +4.17 / -4.11
+   * - Signal
+     - Under reset
+     - Search
+     - Conversion
+   * - SEARCH
+     - high
+     - high
+     - low
+   * - SHORT
+     - high
+     - high for the first cycle of each step
+     - low
+   * - SAMPLE
+     - low
+     - high for the 33rd cycle of each step
+     - high
+   * - CODE[6:0]
+     - 1000000
+     - bit under test set, bits above it decided
+     - found code, held
+   * - READY
+     - low
+     - low
+     - high
 
 4 Blocks
 --------
 
-Each block is one file in circuits/. Their supply currents at typical are listed below, from the block
-benches on the schematic.
+Each block is one file in circuits/. opamp1 and trim_dac are drawn (layout/opamp1.py,
+layout/trim_dac.py) and every bench simulates them from their capacitance-only extraction. The blocks
+are listed below with their PSP 103 instances in the whole-circuit deck.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
      - Contents
-     - Current (uA)
+     - PSP devices
    * - bridge
-     - four arms, 16-segment trim with one switch in series, tap switches, tap short, Kelvin tie
-     - 10.6
+     - four arms, 16-segment trim with one switch in series, predecoded select, tap switches, tap
+       short, Kelvin tie
+     - 146
    * - fir_dac
-     - four static flip-flops, switch drivers, rppd units, compensation-tap drivers
-     - 7.2
-   * - opamp1, trim_dac
-     - folded-cascode PMOS pair, class-AB output, CMFB; 127 unit sinks and a half unit
-     - 33.4 with both bias inputs
+     - four transmission-gate flip-flops cleared by SEARCH, switch drivers, rppd units,
+       compensation-tap drivers
+     - 148
+   * - opamp1
+     - folded-cascode PMOS pair, class-AB output, CMFB, output and first-stage shorts; drawn
+     - 130 extracted (45 in the schematic)
+   * - trim_dac
+     - 127 unit sinks of 1 um by 100 um, centring and half units, reference, two gates a code input;
+       drawn in common centroid
+     - 252 extracted (164 in the schematic)
    * - opamp2, integrator2
      - folded-cascode OTA with CMFB, C_S2, C_int2, compensation capacitors, reset
-     - 7.0
+     - 44
    * - comparator
-     - capacitive sum, StrongARM latch, SR latch, buffer
-     - 0.5
+     - StrongARM latch with V1 and V2 pairs, SR latch, output buffer
+     - 29
    * - clock_phases
-     - strobe, non-overlapping phases, flip-flop clock
-     - 0.4
+     - input gates, comparator strobe, NOR pair for non-overlapping phases
+     - 28
    * - bias
      - mirrors from IBIAS
-     - 6.0 with the 1 uA input
+     - 9
+   * - hutcal_core
+     - SEARCH and SHORT input gates, wire loads
+     - 8
+
+The layouts of the two drawn blocks are shown below (opamp1 124.6 by 171.6 um, trim_dac 317.9 by
+125.3 um).
+
+.. image:: opamp1_layout.png
+   :width: 45 %
+
+.. image:: trim_dac_layout.png
+   :width: 90 %
 
 5 Characteristics
 -----------------

@@ -86,7 +86,130 @@ The table gives each finding, its failing case, severity, fix and the test or ru
        10 uA a side, still has 60 dB of incremental differential gain.
      - swing bench at every corner
 
-2 Status
+2 Review of the first circuit
+-----------------------------
+
+The first whole circuit never finished a whole-circuit bench. It was measured for its stops and its
+cost, the plan was changed (D8 to D10), and a reading of the changed plan by a reviewer with no part in
+it added D11 to D16. The table gives each finding with its fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D8
+     - 1,175 PSP devices in the convert deck, 449 timepoints and 4.5 iterations a timepoint a
+       simulated us, about 2.7 M PSP evaluations and 28 s of CPU a us, so a search run needs one to
+       two hours.
+     - blocks every whole-circuit row
+     - Counted budgets for each state (section 5 of the plan), a predecoded trim select, no buffers in
+       the benches, the expected value from a separate run of the bridge and FIR-DAC, a search state
+       in which only the comparator's strobe switches.
+     - own cost rows on the search and convert benches; 640 PSP devices in the deck
+   * - D9
+     - FIR-DAC latches undecided in the slow_cold supply ramp, and the logic's outputs unknown until
+       the first CLK edge, so the core ramped up in the conversion set-up.
+     - blocks the whole-circuit benches
+     - SEARCH clears the FIR-DAC taps through a NOR in each slave. The logic gates its outputs with
+       RST_N, so they hold their reset values from time zero in the co-simulation as in silicon.
+     - search and convert benches through the ramp at slow_cold
+   * - D10
+     - XSPICE input limiting cut the step to its minimum at a clock edge.
+     - blocks every bench with the logic
+     - ``.options convstep=1e3 convabsstep=1e3`` in every deck with the logic.
+     - every whole-circuit run to its end
+   * - D11
+     - An offset averaged over conversion cycles holds the integrator's own error term, 0.4 to
+       3.4 mV.
+     - blocks offset
+     - After the search the clock stops low with the found code held and SEARCH low, and a slow
+       servo in the bench holds the first integrator's output at zero. The input difference it leaves
+       is the offset.
+     - offset row; ``make search-offsets``
+   * - D12
+     - Trim DAC units grouped with m keep neither the extraction's devices nor their statistics.
+     - margin
+     - Every unit is its own instance, now 1 um by 100 um, which holds the kit's 4 nm width spread to
+       0.4 % and puts the MSB step's DNL at 0.24 step (3 sigma, from a 60-unit mismatch run).
+     - offset row with samples; trim_dac's own bench on the extracted layout
+   * - D13
+     - The comparator's SR latch had no strobe from power-up to the first read.
+     - blocks the whole-circuit benches
+     - SHORT clears the SR latch, and SHORT is high through reset and for one cycle before each step.
+     - search bench through the ramp at slow_cold
+   * - D14
+     - The search state's budget was below what the running clock costs.
+     - margin
+     - Budget 50 timepoints and 0.15 M evaluations a us; the clock gate holds every phase in the
+       search.
+     - cost rows (timepoints above budget, on signoff/pending)
+   * - D15
+     - A cleared delay line drives the full negative scale, so the first integrator rails for a few
+       cycles at the hand-over.
+     - margin
+     - Every conversion figure is taken after 16 cycles of settling.
+     - convert bench
+   * - D16
+     - Newton diverges on the step after a clock edge, and ngspice 45 retries from the diverged
+       iterate, so the run stops.
+     - blocks every whole-circuit row
+     - gear with cshunt of 0.1 fF, and breakpoints 1 ns ahead of every edge that moves the loop and
+       0.8 to 1.2 ns into it, from bench sources that drive nothing (doc/failures.rst, items 13 to 17).
+     - every whole-circuit bench to its end at three corners
+
+3 Changes to the architecture
+-----------------------------
+
+The work on D8 to D16 changed three parts of the plan. The comparator is a StrongARM latch with a
+second input pair for V2 in place of the capacitive sum and its sequencing, so one strobe edge fires it
+and the sum k1 V1 + k2 V2 is made by the pairs' equal transconductances. The comparator fires on the
+CLK falling edge, strobed while CLK is low and SAMPLE high, and the FIR-DAC captures on phase 1 after
+the rising edge, which is the planned loop timing moved by half a period. A step of the search is 34
+cycles, so the search takes 239.5 cycles from the release. The changed plan was read again by a
+reviewer with no part in it, and its findings are in section 4.
+
+4 Review of the changed architecture
+------------------------------------
+
+The reviewer worked the logic's sequences in an Icarus model with an ideal comparator, the clock
+phases, the loop timing against model/loop.py, the FIR-DAC's clearing and race margin, the trim
+decoder, the trim DAC's matching and start-up, the comparator's gain in the search and the servo's
+sign, and found them sound. Two faults were shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D17
+     - The comparator's sum is exact only at equal input common modes. opamp2's output common mode
+       moves with its differential output (0.525 V at V2 = 0, 0.474 V at V2 = -0.28 V at slow_cold),
+       so the V2 pair's weight falls to 0.6 to 0.8. The loop model with that weight gives a V1 peak of
+       0.38 V against 0.25 V and the 0.476 V limit. At typical and fast_hot the weight rises to 1.1 to
+       1.3 and the loop model is unaffected.
+     - margin
+     - None yet. A linear common-mode sense in opamp2 (resistive averaging, as in opamp1) would hold
+       the weight at 1.
+     - v1_peak row at every corner on the convert bench
+   * - D18
+     - The reworked circuit misses the counted budgets: 317 timepoints and 0.69 M evaluations a us
+       in conversion, 63 to 70 timepoints in the search and 53 to 61 in reset, and about 15 distinct
+       switching instants a period against 12.
+     - margin
+     - None yet; the rows stand on signoff/pending with three recorded attempts
+       (doc/failures.rst, item 18).
+     - own cost rows on the search and convert benches
+
+5 Status
 --------
 
 The whole-circuit benches (search, convert) run at about 15 s of CPU a simulated microsecond and stop

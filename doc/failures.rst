@@ -116,3 +116,71 @@ microseconds a CPU minute, so a 295 us run needs close to two hours. One run (-2
 quarter of their run. ``make search-trim-codes`` was stopped after 27 minutes of CPU a run. Both reports
 in doc/ record this. The sweeps need the faster and more robust whole-circuit simulation of items 8, 9
 and 11 first.
+
+13 Supply ramp stopped the reworked core
+----------------------------------------
+
+The reworked core (predecoded trim select, gated clock, SAMPLE, cleared FIR-DAC flip-flops) stopped
+in the supply ramp at 6.0 us at typical, VDD at 0.36 V, with "timestep too small" and some 40 Newton
+iterations a timepoint. ``.options cshunt=1e-16`` (0.1 fF on every node, far below the wire loads)
+carried it through the ramp with about 3 iterations a timepoint. At slow_cold the trapezoidal method
+still stopped at 7.9 us. ``method=gear`` carried all three corners, and every whole-circuit deck now
+uses gear with cshunt. One run with xtrtol 2 stopped in the ramp at 5.9 us, so xtrtol stays at 1.
+
+14 Conversion stopped at clock edges
+------------------------------------
+
+The search ran to its end, and the conversion then stopped within 3 to 8 cycles, at typical at
+310.5 us and in a conversion-only copy of the deck (logic replaced by fixed sources, no XSPICE device)
+at 28.5 to 37.5 us, always on a CLK edge. The last accepted point was the edge's breakpoint or a
+point less than 1 ns after it, and the failing step was as short as 80 ps. The options tried in that
+copy, each without effect on the outcome: gear, xmu 0.4 and 0.2, gear with maxord 1, cshunt of 1 and
+10 fF, rshunt 100 Mohm, gmin 1 nS, reltol 1e-4 and 1e-2, vntol 0.1 mV with abstol 0.1 nA, klu,
+pivrel 0.1, a maximum step of 20 and 50 ns, clock edges of 0.2 and 10 ns, 2 kohm and 1 kohm clock
+source resistance, a 0.01 ohm supply, and itl4 from 3 to 100 (which changed no iteration count, so
+the failing Newton solve produces a NaN before any iteration limit). Diagnostic copies without
+integrator2, without the FIR-DAC outputs, with integrator2 held in reset, and with the comparator
+never strobed still stopped, a few cycles later or earlier. Two things carried the copy through:
+breakpoints shortly before each clock edge, and a comparator strobed from an ideal source. The
+ideal strobe is not allowed in the product, so the benches use the first: a source that drives only
+its own resistor sets breakpoints 1 ns ahead of every edge that moves the loop and 0.8, 1.0 and
+1.2 ns into it, where CLK crosses the first gates' threshold. With it the conversion-only copy ran
+95 cycles at all three corners. The cause inside ngspice is not found. The search state needs the
+guard only around each decision, so it is placed there (item 16).
+
+15 Crossing breakpoints that were never set
+-------------------------------------------
+
+The first crossing guard was a pulse with zero width. Its corners were never hit, and the slow_cold
+copy stopped 0.9 ns into an edge, on the step across the first gates. A pulse with zero width sets no
+breakpoint at its corners. The guard now has a 0.2 ns width, and its corners are hit.
+
+16 Search stopped at a decision edge at slow_cold
+-------------------------------------------------
+
+With the guard on the conversion only, the search bench stopped at slow_cold at 173.5 us, the CLK
+edge on which the logic reads the third bit, releases the comparator and moves CODE and SHORT. A
+guard on every edge of the run carried it but raised the reset state's cost from 55 to 95 timepoints
+a us. The guard now covers the five edges around each decision, from the sample edge to the release,
+and repeats every 34 cycles.
+
+17 Offset servo settled outside its window at fast_hot
+------------------------------------------------------
+
+With the loop frozen, the FIR-DAC holds its last taps, and the servo must carry their current. At
+fast_hot that left 59 mV on V1 with a 100 uS servo, above the 50 mV the measurement accepts, so the
+run gave no figure. The servo is now 200 uS (time constant 0.15 us with 30 pF), and the measurement
+accepts up to 0.1 V on V1, which is at most 6 uV at the opamp's input for its 85 dB of gain.
+
+18 Simulation cost above its budget
+-----------------------------------
+
+With the guards in place the whole circuit runs at 55 to 61 timepoints a us in reset and 65 to 70 in
+the search (budget 50), and at about 320 timepoints and 0.69 M PSP evaluations a us in conversion
+(budgets 150 and 0.55 M). The PSP evaluations of the reset and search states are within budget. Three
+attempts on the timepoints, on the search deck at typical to 120 us: a maximum step of 500 ns in place
+of 200 ns (2 % fewer), clock edges of 1 ns in place of 2 ns (no change), and xtrtol 2 (stopped in the
+ramp, item 13). Each clock edge costs about 25 timepoints in reset, because ngspice restarts the step
+at a few ps after the edge's end breakpoint and doubles it back to the maximum. In conversion the
+logic's edges spread over about 1 ns and the opamps settle after each kick, which the truncation-error
+control follows at xtrtol 1. The rows stay on signoff/pending.

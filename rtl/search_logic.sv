@@ -5,16 +5,19 @@
 `timescale 1ns / 1ps
 
 module search_logic #(
-    parameter int STEP_CYCLES = 33
+    parameter int WAIT_CYCLES = 32
 ) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       bit_in,
     output logic       search,
     output logic       short,
+    output logic       sample,
     output logic [6:0] code,
     output logic       ready
 );
+
+    localparam logic [6:0] CODE_RESET = 7'b1000000;
 
     // ========================================================================
     // Reset synchroniser
@@ -35,37 +38,56 @@ module search_logic #(
     // Successive approximation
     // ========================================================================
 
+    logic       search_q, short_q, sample_q, ready_q;
+    logic [6:0] code_q;
     logic [5:0] count;
     logic [2:0] position;
 
-    // Under reset the opamp is held in the search set-up with its outputs
-    // shorted, so the first step starts from a settled state.
+    // A step is 34 cycles: the short for one cycle, 32 cycles of open-loop
+    // gain, then one cycle with sample high, whose CLK-low half strobes the
+    // comparator. The edge after it reads the bit and starts the next step.
     always_ff @(posedge clk or negedge rst_n_int) begin
         if (!rst_n_int) begin
-            search   <= 1'b1;
-            short    <= 1'b1;
-            code     <= 7'b1000000;
-            ready    <= 1'b0;
+            search_q <= 1'b1;
+            short_q  <= 1'b1;
+            sample_q <= 1'b0;
+            code_q   <= CODE_RESET;
+            ready_q  <= 1'b0;
             count    <= '0;
             position <= 3'd6;
-        end else if (search) begin
-            if (count == 6'(STEP_CYCLES - 1)) begin
+        end else if (search_q) begin
+            short_q  <= 1'b0;
+            sample_q <= (count == 6'(WAIT_CYCLES));
+            count    <= count + 6'd1;
+
+            if (count == 6'(WAIT_CYCLES + 1)) begin
                 // positive output: the code under test is too high
-                code[position] <= ~bit_in;
-                count          <= '0;
+                code_q[position] <= ~bit_in;
+                count            <= '0;
                 if (position == 3'd0) begin
-                    search <= 1'b0;
-                    ready  <= 1'b1;
+                    search_q <= 1'b0;
+                    sample_q <= 1'b1;
+                    ready_q  <= 1'b1;
                 end else begin
-                    code[position - 3'd1] <= 1'b1;
-                    position              <= position - 3'd1;
-                    short                 <= 1'b1;
+                    code_q[position - 3'd1] <= 1'b1;
+                    position                <= position - 3'd1;
+                    short_q                 <= 1'b1;
+                    sample_q                <= 1'b0;
                 end
-            end else begin
-                count <= count + 6'd1;
-                short <= 1'b0;
             end
         end
     end
+
+    // ========================================================================
+    // Outputs
+    // ========================================================================
+
+    // The reset level also acts here, so every output holds its reset value
+    // while rst_n is low, from power-up and before any clock edge.
+    assign search = search_q | ~rst_n;
+    assign short  = short_q  | ~rst_n;
+    assign sample = sample_q &  rst_n;
+    assign ready  = ready_q  &  rst_n;
+    assign code   = rst_n ? code_q : CODE_RESET;
 
 endmodule

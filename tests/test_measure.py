@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import convert  # noqa: E402
 import measure  # noqa: E402
 
 PERIOD = 1e-6
@@ -53,18 +54,80 @@ def test_sinc2_mean():
 
 
 # ============================================================================
+# Simulation cost
+# ============================================================================
+
+LISTING = """\
+ Resistor: Simple linear resistor
+     device                    r1
+      model                     R
+
+ PSP103VA: A simulator independent device loaded with OSDI
+     device   n.xm2.nsg13_lv_nmos   n.xm1.nsg13_lv_nmos   n.xm3.nsg13_lv_pmos
+      model xm2:sg13g2_lv_nmos_ps xm1:sg13g2_lv_nmos_ps xm3:sg13g2_lv_pmos_ps
+          w                 1e-06                 1e-06                 1e-06
+     device   n.xm4.nsg13_lv_nmos
+      model xm4:sg13g2_lv_nmos_ps
+          w                 1e-06
+
+ R3_CMC: A simulator independent device loaded with OSDI
+     device     n.xr1.nr1     n.xr2.nr1
+"""
+
+LOG = """\
+cost mark 25
+Transient timepoints = 500
+
+Transient iterations = 1500
+cost mark 65
+Transient timepoints = 2500
+
+Transient iterations = 9500
+"""
+
+
+def test_psp_count_reads_every_row_of_its_section_only():
+    assert measure.psp_device_count(LISTING) == 4
+    with pytest.raises(measure.MeasureError):
+        measure.psp_device_count(LISTING.replace("PSP103VA", "BSIM4"))
+
+
+def test_state_cost_per_microsecond():
+    marks = measure.cost_marks(LOG)
+    assert marks == {25.0: (500, 1500), 65.0: (2500, 9500)}
+    points, evaluations = measure.state_cost(marks, (25, 65), 640)
+    assert points == pytest.approx(50.0)
+    assert evaluations == pytest.approx(640 * 8000 / 40 / 1e6)
+    with pytest.raises(measure.MeasureError):
+        measure.state_cost(marks, (25, 80), 640)
+    with pytest.raises(measure.MeasureError):
+        measure.state_cost(marks, (65, 25), 640)
+
+
+def test_cost_figures_fail_without_the_listing(tmp_path):
+    (tmp_path / "run.log").write_text(LOG)
+    with pytest.raises(OSError):
+        measure.cost_figures(str(tmp_path), {"reset": (25, 65)})
+    (tmp_path / "devices.txt").write_text(LISTING)
+    figures = measure.cost_figures(str(tmp_path), {"reset": (25, 65)})
+    assert figures["psp_devices"] == 4
+    assert figures["reset_timepoints_per_us"] == pytest.approx(50.0)
+
+
+# ============================================================================
 # Search bench
 # ============================================================================
 
-def search_table(offset=100e-6, settle_first=(4e-6, 9e-6)):
-    time = np.arange(0, 350e-6, 20e-9)
+def search_table(offset=100e-6, settle_first=(4e-6, 9e-6), servo_v1=0.002, servo_on=315e-6):
+    time = np.arange(0, 324e-6, 20e-9)
     vdd = np.clip(time / 20e-6, 0, 1) * 1.2
-    t_release, t_ready = 68e-6, 68e-6 + 232.5e-6
+    t_release, t_ready = 68e-6, 68e-6 + 239.5e-6
     table = {
         "time": time,
         "v(vdd)": vdd,
         "v(rst_n)": np.where(time > t_release, 1.2, 0.0),
         "v(ready)": np.where(time > t_ready, 1.2, 0.0),
+        "v(servo)": np.clip((time - servo_on) / 1e-6, 0, 1),
         "v(xcore.vgp)": np.full_like(time, 0.4) - offset / 2,
         "v(xcore.vgn)": np.full_like(time, 0.4) + offset / 2,
     }
@@ -74,7 +137,9 @@ def search_table(offset=100e-6, settle_first=(4e-6, 9e-6)):
     table["v(xcore.ib_op1)"] = grow(tau_a)
     table["v(xcore.ib_trim)"] = grow(tau_b)
     table["v(xcore.ib_op2)"] = grow(1e-6)
-    table["v(xcore.v1p)"] = table["v(xcore.v1n)"] = grow(1e-6)
+    table["v(xcore.ib_cmp)"] = grow(1e-6)
+    table["v(xcore.v1p)"] = grow(1e-6) + servo_v1 / 2
+    table["v(xcore.v1n)"] = grow(1e-6) - servo_v1 / 2
     table["v(xcore.v2p)"] = table["v(xcore.v2n)"] = grow(1e-6)
     code = 47
     for position in range(7):
@@ -91,7 +156,7 @@ def settled(tau, window=50e-6, tolerance=0.02):
 
 def test_search_figures_known_answers():
     figures = measure.search_figures(search_table())
-    assert figures["cycles"] == pytest.approx(232.5, abs=0.05)
+    assert figures["cycles"] == pytest.approx(239.5, abs=0.05)
     assert figures["offset_uv"] == pytest.approx(100.0, rel=1e-3)
     assert figures["startup_us"] == pytest.approx(settled(9e-6) * 1e6, rel=0.01)
     assert figures["code"] == 47
@@ -101,7 +166,7 @@ def test_search_offset_bench_needs_no_supply_ramp():
     table = search_table()
     table["v(vdd)"] = np.full_like(table["time"], 1.2)
     figures = measure.search_offset_figures(table)
-    assert figures["cycles"] == pytest.approx(232.5, abs=0.05)
+    assert figures["cycles"] == pytest.approx(239.5, abs=0.05)
     assert figures["offset_uv"] == pytest.approx(100.0, rel=1e-3)
     assert figures["code"] == 47
     with pytest.raises(measure.MeasureError):
@@ -110,6 +175,13 @@ def test_search_offset_bench_needs_no_supply_ramp():
 
 def test_search_offset_sign_follows_the_inputs():
     assert measure.search_figures(search_table(offset=-80e-6))["offset_uv"] == pytest.approx(-80.0, rel=1e-3)
+
+
+def test_search_offset_refuses_a_servo_that_did_not_hold():
+    with pytest.raises(measure.MeasureError):
+        measure.search_figures(search_table(servo_v1=0.2))
+    with pytest.raises(measure.MeasureError):
+        measure.search_figures(search_table(servo_on=320e-6))
 
 
 def test_search_startup_takes_the_slowest_signal_in_either_order():
@@ -123,48 +195,79 @@ def test_search_startup_takes_the_slowest_signal_in_either_order():
 # Convert bench
 # ============================================================================
 
-def convert_table(pattern, bridge_ua=3.2, full_scale_ua=12.8, v1_peak=0.25):
-    time = np.arange(0, 1110e-6, 50e-9)
-    clock = np.where((time % PERIOD) >= 0.5e-6, 1.2, 0.0)
-    t_ready = 300.2e-6
-    cycle = np.floor((time - 0.5e-6) / PERIOD).astype(int)
+def conversion_table(pattern, v1_peak=0.25, supply_ua=85.0):
+    time = np.arange(0, 420e-6, 10e-9)
+    clock = np.where((time % PERIOD) < 0.5e-6, 0.0, 1.2)
+    clock[time < 20.5e-6] = 0.0
+    t_ready = 307.6e-6
+    # the bit of cycle n is valid from its falling edge to the next rising edge
+    cycle = np.floor(time / PERIOD - 0.5).astype(int)
     bit = np.where(np.take(pattern, cycle % len(pattern)) > 0, 1.2, 0.0)
     v1 = v1_peak * np.sin(2 * np.pi * time / 7.3e-6)
     return {
         "time": time,
+        "v(vdd)": np.full_like(time, 1.2),
         "v(clk)": clock,
         "v(bit)": bit,
         "v(ready)": np.where(time > t_ready, 1.2, 0.0),
         "v(xcore.v1p)": 0.6 + v1 / 2,
         "v(xcore.v1n)": 0.6 - v1 / 2,
-        "i(vsup)": np.full_like(time, -85e-6),
-        "i(vibm)": np.full_like(time, 1e-6),
-        "i(vbrp)": np.full_like(time, bridge_ua / 2 * 1e-6),
-        "i(vbrn)": np.full_like(time, -bridge_ua / 2 * 1e-6),
-        "i(vdacp)": np.full_like(time, -full_scale_ua / 2 * 1e-6),
-        "i(vdacn)": np.full_like(time, full_scale_ua / 2 * 1e-6),
+        "v(xcore.vgp)": np.full_like(time, 0.41),
+        "v(xcore.vgn)": np.full_like(time, 0.39),
+        "i(vsup)": np.full_like(time, -supply_ua * 1e-6),
     }
 
 
-def test_convert_figures_known_answers():
-    figures = measure.convert_figures(convert_table([1, 1, -1, 1, -1, -1, 1, -1]))
-    assert figures["mean"] == pytest.approx(0.0, abs=2e-3)
-    assert figures["expected_mean"] == pytest.approx(0.25)
-    assert figures["mean_error_pct"] == pytest.approx(12.5, abs=0.1)
-    assert figures["v1_peak_v"] == pytest.approx(0.25, rel=0.01)
+def test_conversion_figures_known_answers():
+    figures = convert.conversion_figures(conversion_table([1, 1, 1, -1]))
+    assert figures["mean"] == pytest.approx(0.5, abs=5e-3)
+    assert figures["common_mode_v"] == pytest.approx(0.40)
     assert figures["idd_ua"] == pytest.approx(85.0)
+    assert figures["v1_peak_v"] == pytest.approx(0.25, rel=0.01)
+    assert figures["bits"] == convert.CONVERT
+    assert convert.conversion_figures(conversion_table([-1, -1, -1, 1]))["mean"] == pytest.approx(-0.5, abs=5e-3)
 
 
-def test_convert_error_sees_the_sign_of_the_bridge():
-    matched = measure.convert_figures(convert_table([1, 1, 1, -1, 1, -1, -1, 1], bridge_ua=3.2))
-    swapped = measure.convert_figures(convert_table([1, 1, 1, -1, 1, -1, -1, 1], bridge_ua=-3.2))
-    assert matched["mean_error_pct"] == pytest.approx(0.0, abs=0.1)
-    assert swapped["mean_error_pct"] == pytest.approx(25.0, abs=0.1)
+def balance_table(bridge_ua, ones_ua, zeros_ua):
+    time = np.linspace(0, 11.8e-6, 1181)
+    ones = time < 6e-6
+    dac = np.where(ones, ones_ua, zeros_ua) * 1e-6
+    return {
+        "time": time,
+        "i(vbrp)": np.full_like(time, bridge_ua / 2 * 1e-6),
+        "i(vbrn)": np.full_like(time, -bridge_ua / 2 * 1e-6),
+        "i(vdacp)": dac / 2,
+        "i(vdacn)": -dac / 2,
+    }
 
 
-def test_convert_refuses_a_dead_reference():
+def test_expected_mean_balances_the_bridge_in_both_signs():
+    # the DAC swings -6.4 to +6.4 uA, so a 3.2 uA bridge needs a mean of -0.5
+    assert convert.expected_mean(balance_table(3.2, 6.4, -6.4))["expected_mean"] == pytest.approx(-0.5)
+    assert convert.expected_mean(balance_table(-3.2, 6.4, -6.4))["expected_mean"] == pytest.approx(0.5)
+    # an offset DAC moves the balance, it does not scale it
+    assert convert.expected_mean(balance_table(0.0, 7.4, -5.4))["expected_mean"] == pytest.approx(-1 / 6.4)
+    assert convert.expected_mean(balance_table(3.2, 6.4, -6.4))["dac_span_ua"] == pytest.approx(12.8)
+
+
+def test_expected_mean_refuses_a_dead_dac():
     with pytest.raises(measure.MeasureError):
-        measure.convert_figures(convert_table([1, -1], full_scale_ua=0.0))
+        convert.expected_mean(balance_table(3.2, 1.0, 1.0))
+
+
+def test_release_time_follows_the_ramp():
+    assert convert.release_time(1.2) == pytest.approx(68e-6)
+    assert convert.release_time(1.08) == pytest.approx(70e-6)
+    assert convert.release_time(1.32) == pytest.approx(67e-6)
+
+
+def test_inline_resolves_project_includes(tmp_path):
+    (tmp_path / "inner.inc").write_text("R1 a b 1k\n.model m d_cosim sim_args=[\"$ROOT/x\"]\n")
+    (tmp_path / "outer.sp").write_text("* top\n.include inner.inc\n.include /abs/kept.lib\n")
+    text = convert.inline(str(tmp_path / "outer.sp"), root=str(tmp_path))
+    assert "R1 a b 1k" in text
+    assert f'"{tmp_path}/x"' in text
+    assert ".include /abs/kept.lib" in text
 
 
 # ============================================================================
@@ -177,9 +280,9 @@ def test_missing_table_fails(tmp_path, monkeypatch):
 
 
 def test_garbled_table_fails(tmp_path, monkeypatch):
-    (tmp_path / "convert.dat").write_text("time v(clk)\n0 0\n1e-6 garbage\n")
+    (tmp_path / "search.dat").write_text("time v(vdd)\n0 0\n1e-6 garbage\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert measure.main(["convert"]) == 1
+    assert measure.main(["search"]) == 1
 
 
 def test_table_without_a_needed_column_fails(tmp_path, monkeypatch):
@@ -190,3 +293,8 @@ def test_table_without_a_needed_column_fails(tmp_path, monkeypatch):
 
 def test_unknown_bench_is_a_usage_error():
     assert measure.main(["noise"]) == 2
+
+
+def test_convert_needs_the_signoff_environment(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert convert.main([]) == 2

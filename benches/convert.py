@@ -1,0 +1,229 @@
+# ----------------------------------------------------------------------------
+# convert.py    whole-circuit conversion against the resistor balance
+# ----------------------------------------------------------------------------
+"""Command bench: the whole circuit with its logic through the supply ramp,
+reset, search and conversion, then a short run of the same bridge and FIR-DAC
+held at the measured common mode for the expected bitstream mean. Runs under
+signoff with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD
+set, and prints its figures as `name = value`.
+
+    python3 benches/convert.py [--temp T]
+"""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
+from measure import MeasureError, PERIOD  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+T_RAMP      = 20e-6
+SETTLE      = 16
+CONVERT     = 64
+LAST_SEARCH = 240    # release to READY, cycles, with margin
+COST_RESET  = (25, 65)
+COST_SEARCH = (80, 300)
+
+
+# ============================================================================
+# Decks
+# ============================================================================
+
+def inline(path, root=ROOT):
+    """Text of a project file with its project includes inlined and $ROOT
+    replaced, so the deck runs from any folder."""
+    lines = []
+    with open(path) as handle:
+        for line in handle:
+            match = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
+            if match and not os.path.isabs(match.group(1)):
+                lines.append(inline(os.path.join(root, match.group(1)), root))
+            else:
+                lines.append(line.replace("$ROOT", root))
+    return "".join(lines)
+
+
+def release_time(vdd):
+    """RST_N release in s, as benches/hutcal_top.inc computes it."""
+    return math.ceil((T_RAMP * 1.08 / vdd + 50e-6) / 1e-6 - 1e-9) * 1e-6
+
+
+def transient_deck(header, netlist, vdd):
+    t_release = release_time(vdd)
+    first_edge = round((t_release - T_RAMP) / 1e-6)
+    t_stop = t_release + (LAST_SEARCH + SETTLE + CONVERT + 2) * PERIOD
+    cost_convert = (round((t_release + (LAST_SEARCH + SETTLE) * PERIOD) * 1e6),
+                    round((t_release + (LAST_SEARCH + SETTLE + CONVERT) * PERIOD) * 1e6))
+    marks = [*COST_RESET, *COST_SEARCH, *cost_convert]
+    nodes = ("v(vdd) v(clk) v(rst_n) v(ready) v(bit) v(xcore.vgp) v(xcore.vgn) "
+             "v(xcore.v1p) v(xcore.v1n) i(vsup)")
+    control = ["set xtrtol=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+               f"save {nodes}"]
+    control += [f"stop when time = {mark}u" for mark in marks]
+    control.append(f"tran 50n {t_stop * 1e6:.0f}u 0 200n")
+    for mark in marks:
+        control += [f'echo "cost mark {mark}"', "rusage tranpoints traniter", "resume"]
+    control += ["show all : w > devices.txt", f"wrdata convert.dat {nodes}"]
+    text = [
+        "HUTCAL conversion: bitstream mean, supply current, first-integrator peak",
+        f".include {header}",
+        f".include {netlist}",
+        inline(os.path.join(ROOT, "benches", "hutcal_top.inc")),
+        f".param n_clock = {first_edge + LAST_SEARCH + SETTLE + CONVERT + 4}",
+        f".param t_guard = {{t_rel + {LAST_SEARCH - 4.5:g}u}}",
+        f".param n_guard = {2 * (SETTLE + CONVERT + 8)}",
+        ".options convstep=1e3 convabsstep=1e3 cshunt=1e-16 method=gear",
+        ".control", *control, ".endc", ".end", "",
+    ]
+    return "\n".join(text), cost_convert
+
+
+def balance_deck(header, netlist, vdd, common_mode, trim_code=8):
+    """Bridge and FIR-DAC with their outputs held at the measured common mode:
+    the DAC filled with ones, then with zeros."""
+    trims = "\n".join(f"Vtrim{bit} trim{bit} 0 {vdd * ((trim_code >> bit) & 1)}" for bit in range(4))
+    return f"""HUTCAL balance of the bridge and FIR-DAC at the measured common mode
+.include {header}
+.include {netlist}
+Vdd     vdd   0     {vdd}
+Vcm     cm    0     {common_mode}
+{trims}
+Vsearch search 0    0
+Vbit    bit   0     pwl(0 {vdd} 5.9u {vdd} 6u 0)
+Vph1    ph1   0     pulse(0 {vdd} 0.5u 2n 2n 0.498u 1u)
+Eph1b   ph1b  0     vdd ph1 1
+Xbridge vdd 0 trim0 trim1 trim2 trim3 search brp brn  bridge
+Vbrp    brp   cm    0
+Vbrn    brn   cm    0
+Xdac    vdd 0 ph1 ph1b bit search dacp dacn c1p c1n c2p c2n c3p c3n  fir_dac
+Vdacp   dacp  cm    0
+Vdacn   dacn  cm    0
+.options cshunt=1e-16 method=gear
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+tran 10n 11.8u 0 50n
+wrdata balance.dat i(vbrp) i(vbrn) i(vdacp) i(vdacn)
+.endc
+.end
+"""
+
+
+def run_ngspice(folder, name, text):
+    path = os.path.join(folder, name)
+    with open(path, "w") as handle:
+        handle.write(text)
+    log = os.path.join(folder, name.replace(".sp", ".log"))
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT)
+    with open(log) as handle:
+        text = handle.read()
+    stops = re.findall(r"Timestep too small.*|[Ee]rror.*", text)
+    if result.returncode != 0 or stops:
+        raise MeasureError(f"{name}: {stops[0] if stops else f'ngspice exit {result.returncode}'}")
+    return text
+
+
+# ============================================================================
+# Figures
+# ============================================================================
+
+def bit_times(time, clock, supply, after, count):
+    """Sampling instants, 20 ns before each CLK rising edge after `after`: the
+    comparator fired on the falling edge before and the FIR-DAC captures on
+    the rising edge."""
+    edges = []
+    while len(edges) < count:
+        edge = measure.crossing_time(time, clock, supply / 2, after=after)
+        edges.append(edge)
+        after = edge + PERIOD / 2
+    return np.array(edges) - 20e-9
+
+
+def conversion_figures(table, settle=SETTLE, cycles=CONVERT):
+    time = measure.column(table, "time")
+    clock = measure.column(table, "v(clk)")
+    supply = float(np.max(measure.column(table, "v(vdd)")))
+    t_ready = measure.crossing_time(time, measure.column(table, "v(ready)"), supply / 2)
+
+    instants = bit_times(time, clock, supply, t_ready, settle + cycles + 1)
+    samples = np.interp(instants[settle + 1:], time, measure.column(table, "v(bit)"))
+    bits = np.where(samples > supply / 2, 1.0, -1.0)
+
+    start, stop = instants[settle], instants[-1]
+    inside = (time >= start) & (time <= stop)
+    v1 = measure.column(table, "v(xcore.v1p)") - measure.column(table, "v(xcore.v1n)")
+    common_mode = (measure.column(table, "v(xcore.vgp)") + measure.column(table, "v(xcore.vgn)")) / 2
+    return {
+        "mean": measure.sinc2_mean(bits),
+        "common_mode_v": measure.window_mean(time, common_mode, start, stop),
+        "idd_ua": -measure.window_mean(time, measure.column(table, "i(vsup)"), start, stop) * 1e6,
+        "v1_peak_v": float(np.max(np.abs(v1[inside]))),
+        "bits": len(bits),
+    }
+
+
+def expected_mean(table):
+    """Bitstream mean at which the bridge current and the FIR-DAC's average
+    current cancel: the DAC is all ones over 4 to 5.9 us, all zeros over 10
+    to 11.8 us."""
+    time = measure.column(table, "time")
+
+    def differential(prefix, start, stop):
+        positive = measure.window_mean(time, measure.column(table, f"i(v{prefix}p)"), start, stop)
+        negative = measure.window_mean(time, measure.column(table, f"i(v{prefix}n)"), start, stop)
+        return positive - negative
+
+    bridge = differential("br", 4e-6, 5.9e-6)
+    ones = differential("dac", 4e-6, 5.9e-6)
+    zeros = differential("dac", 10e-6, 11.8e-6)
+    if abs(ones - zeros) < 1e-9:
+        raise MeasureError(f"the FIR-DAC full scale {ones - zeros:g} A is too small")
+    share = -(bridge + zeros) / (ones - zeros)
+    return {"expected_mean": 2 * share - 1, "dac_span_ua": abs(ones - zeros) * 1e6}
+
+
+# ============================================================================
+# Bench
+# ============================================================================
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.parse_args(argv)
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        folder = os.environ["SIGNOFF_DIR"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        print(f"convert.py: needs the signoff environment ({error})", file=sys.stderr)
+        return 2
+    try:
+        deck, cost_convert = transient_deck(header, netlist, vdd)
+        run_ngspice(folder, "convert.sp", deck)
+        figures = conversion_figures(measure.read_table(os.path.join(folder, "convert.dat")))
+        run_ngspice(folder, "balance.sp", balance_deck(header, netlist, vdd, figures["common_mode_v"]))
+        figures.update(expected_mean(measure.read_table(os.path.join(folder, "balance.dat"))))
+        figures["mean_error_pct"] = 100 * abs(figures["mean"] - figures["expected_mean"]) / 2
+        figures.update(measure.cost_figures(folder, {
+            "search": COST_SEARCH, "convert": cost_convert}, log="convert.log"))
+    except (MeasureError, OSError) as error:
+        print(f"convert.py: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
