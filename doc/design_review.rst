@@ -212,8 +212,8 @@ sign, and found them sound. Two faults were shown.
 5 Status
 --------
 
-The whole-circuit benches (search, convert) run at about 15 s of CPU a simulated microsecond and stop
-with "timestep too small" in the supply ramp at slow_cold and at a clock edge at fast_hot
-(doc/failures.rst, items 7 to 9). The rows that cover D1 to D5 on the whole circuit are therefore on
-signoff/pending, and the README gives the figures of the recorded runs that completed. D6 waits for the
-sensor model. R2 is met at every corner on the schematic.
+Every whole-circuit bench now runs to its end at the three locked corners, with opamp1 and trim_dac
+from their extracted layouts. The search finds its code in 239.5 cycles at every corner, and the
+planted offsets of ``make search-offsets`` come back within half a step (doc/search_offsets.rst). The
+trim codes 0 and 15 find the same code at fast_hot (doc/search_trim_codes.rst). D6 waits for the
+sensor model. D17 and D18 stand as recorded above, with their rows on signoff/pending.

@@ -184,3 +184,25 @@ ramp, item 13). Each clock edge costs about 25 timepoints in reset, because ngsp
 at a few ps after the edge's end breakpoint and doubles it back to the maximum. In conversion the
 logic's edges spread over about 1 ns and the opamps settle after each kick, which the truncation-error
 control follows at xtrtol 1. The rows stay on signoff/pending.
+
+19 First-integrator peak above its own row at fast_hot
+------------------------------------------------------
+
+The convert bench at fast_hot (mean 0.63, I_FS 15.3 uA) found the first integrator swinging up to
+0.69 V differential over the 64 converting cycles, against the project's own 0.476 V row (70 % of the
+room at 1.08 V) and the loop model's 0.5 full-scale steps. The outputs stayed 0.3 V from the rails and
+the mean error was 0.54 % FS, so the conversion is unharmed. The swing comes and goes with a period of
+about 16 cycles, an idle pattern at this input. One cause shown by the review of the changed
+architecture is the V2 pair's weight of 1.1 to 1.3 at fast_hot (D17). Not fixed; the row stands on
+signoff/pending.
+
+20 A mismatch sample stopped on its first clock edge
+----------------------------------------------------
+
+In the sign-off run, the fast_hot search with mismatch sample 4 stopped at 20.5 us, the first CLK edge
+after the supply ramp, with the trouble on the thermal node of an rppd resistor in the FIR-DAC
+(xcore.xdac.xrp31.dt). The step guard does not cover that edge. A breakpoint 1, 5 or 10 ns ahead of
+the edge, or a 100 ns maximum step, moved the stop to that breakpoint. ``.options rshunt=1e12``, 1 pS
+from every node to ground, carried the run. The resistors' thermal nodes carry no heat with the kit's
+self-heating off, and 1 pS is negligible on every circuit node (the trim DAC's smallest unit carries
+15.6 nA, against 1 pA at 1 V). Every whole-circuit deck now sets it.
