@@ -80,7 +80,8 @@ def transient_deck(header, netlist, vdd):
         f".param n_clock = {first_edge + LAST_SEARCH + SETTLE + CONVERT + 4}",
         f".param t_guard = {{t_rel + {LAST_SEARCH - 4.5:g}u}}",
         f".param n_guard = {2 * (SETTLE + CONVERT + 8)}",
-        ".options convstep=1e3 convabsstep=1e3 cshunt=1e-16 rshunt=1e12 method=gear",
+        # klu: the sparse LU took 45 % of the CPU with the default solver
+        ".options klu convstep=1e3 convabsstep=1e3 cshunt=1e-16 rshunt=1e12 method=gear",
         ".control", *control, ".endc", ".end", "",
     ]
     return "\n".join(text), cost_convert
@@ -106,7 +107,7 @@ Vbrn    brn   cm    0
 Xdac    vdd 0 ph1 ph1b bit search dacp dacn c1p c1n c2p c2n c3p c3n  fir_dac
 Vdacp   dacp  cm    0
 Vdacn   dacn  cm    0
-.options cshunt=1e-16 rshunt=1e12 method=gear
+.options klu cshunt=1e-16 rshunt=1e12 method=gear
 .control
 set wr_singlescale
 set wr_vecnames

@@ -33,7 +33,9 @@ Bservn  0 xcore.vgn I =  {g_servo/2}*v(servo)*(v(xcore.v1p)-v(xcore.v1n))
 * cshunt, 0.1 fF on every node, and gear carried the supply ramp at slow_cold.
 * rshunt, 1 pS on every node, also ties the kit resistors' thermal nodes,
 * on one of which a mismatch run stopped (doc/failures.rst).
-.options convstep=1e3 convabsstep=1e3 cshunt=1e-16 rshunt=1e12 method=gear
+* klu: the sparse LU of the 4035 equations took 45 % of the CPU with the
+* default solver and 3 % with KLU, at the same timepoints and iterations.
+.options klu convstep=1e3 convabsstep=1e3 cshunt=1e-16 rshunt=1e12 method=gear
 
 .control
 set xtrtol=1

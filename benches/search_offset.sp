@@ -88,7 +88,7 @@ Vservo  servo 0     pwl(0 0 {t_stop+1u} 0 {t_stop+2u} 1)
 Bservp  0 xcore.vgp_op I = -{g_servo/2}*v(servo)*(v(xcore.v1p)-v(xcore.v1n))
 Bservn  0 xcore.vgn    I =  {g_servo/2}*v(servo)*(v(xcore.v1p)-v(xcore.v1n))
 
-.options convstep=1e3 convabsstep=1e3 cshunt=1e-16 rshunt=1e12 method=gear
+.options klu convstep=1e3 convabsstep=1e3 cshunt=1e-16 rshunt=1e12 method=gear
 
 .control
 set xtrtol=1

@@ -206,3 +206,18 @@ the edge, or a 100 ns maximum step, moved the stop to that breakpoint. ``.option
 from every node to ground, carried the run. The resistors' thermal nodes carry no heat with the kit's
 self-heating off, and 1 pS is negligible on every circuit node (the trim DAC's smallest unit carries
 15.6 nA, against 1 pA at 1 V). Every whole-circuit deck now sets it.
+
+21 The sign-off did not finish in CI's two hours
+------------------------------------------------
+
+The first CI run of the reworked circuit was stopped at 7,200 s inside ``signoff run``. Its 33 search
+runs (the offset row's ten samples at three corners and the nominal runs) took 15 to 17 minutes each,
+eight at a time, and the three convert runs were queued behind them. A profile of the search deck to
+45 us at typical (``rusage all`` and perf) showed the cause: of 73.7 s of analysis, 35.3 s went into
+loading the PSP models (9.6 us an evaluation, 798 devices, 4,503 iterations) and 33.2 s into factoring
+the 4,035-equation matrix with ngspice's default sparse solver. With ``.options klu`` the same run took
+39.6 s, 2.2 s of it in the factorisation, at the same 1,588 timepoints and 4,503 iterations to within
+one. Full search runs with KLU gave the same code and offset at typical (code 64, 0.55 uV against
+0.56 uV) and took about 9 minutes each seven at a time; the fast_hot mismatch sample of item 20 ran to
+its end. The whole-circuit decks now use KLU, and the convert bench is listed first in the sign-off so
+that its three long runs start beside the searches.
