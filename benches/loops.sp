@@ -33,10 +33,14 @@ XCP0     cp       outp     cap_cmim w=70.7u l=70.7u
 XCP1     cp       outp     cap_cmim w=70.7u l=70.7u
 XCP2     cp       outp     cap_cmim w=70.7u l=70.7u
 XCP3     cp       outp     cap_cmim w=70.7u l=70.7u
+XCP4     cp       outp     cap_cmim w=70.7u l=70.7u
+XCP5     cp       outp     cap_cmim w=70.7u l=70.7u
 XCN0     cn       outn     cap_cmim w=70.7u l=70.7u
 XCN1     cn       outn     cap_cmim w=70.7u l=70.7u
 XCN2     cn       outn     cap_cmim w=70.7u l=70.7u
 XCN3     cn       outn     cap_cmim w=70.7u l=70.7u
+XCN4     cn       outn     cap_cmim w=70.7u l=70.7u
+XCN5     cn       outn     cap_cmim w=70.7u l=70.7u
 XIS      searchb  search   vdd      0        sg13g2_inv_1
 XSWP     cp       searchb  an       0        sg13_lv_nmos  w=20u l=0.13u ng=4 ad=3.8p as=5.3p pd=21.5u ps=32.1u
 XSWN     cn       searchb  ap       0        sg13_lv_nmos  w=20u l=0.13u ng=4 ad=3.8p as=5.3p pd=21.5u ps=32.1u

@@ -11,7 +11,7 @@ HUTCAL start-up search: cycles, residual offset, start-up time and cost
 
 * The clock stops low 244 cycles after the release, 4 to 5 cycles after the
 * search has ended, with the found code held and SEARCH low. The loop is then
-* frozen, and a slow servo (tau 0.15 us) pulls current into the first
+* frozen, and a slow servo (tau 0.23 us) pulls current into the first
 * integrator's virtual grounds until its differential output is near zero.
 * The input difference left is the opamp's offset in the conversion set-up,
 * with the half-step source off, and free of the loop's state.

@@ -14,15 +14,23 @@ XDAC   vdd vss ib_trim code0 code1 code2 code3 code4 code5 code6 search trimp tr
 * ============================================================================
 * Integrating capacitors
 * ============================================================================
-* 4 x 7.5 pF a side, outp to inn and outn to inp, bottom plate on the output
+* 6 x 7.5 pF = 45 pF a side, outp to inn and outn to inp, bottom plate on the
+* output. The step I_FS*T/C_int1 follows the rppd and MIM spread and VDD, while
+* the second stage's coefficients are capacitor ratios: a1 is 1.33x nominal
+* at fast_hot, where 30 pF let V1 reach 0.69 V (doc/failures.rst, item 22).
+* 45 pF puts a1 at 1/3 nominal and 0.45 at fast_hot.
 XCP0   cp       outp     cap_cmim w=70.7u l=70.7u
 XCP1   cp       outp     cap_cmim w=70.7u l=70.7u
 XCP2   cp       outp     cap_cmim w=70.7u l=70.7u
 XCP3   cp       outp     cap_cmim w=70.7u l=70.7u
+XCP4   cp       outp     cap_cmim w=70.7u l=70.7u
+XCP5   cp       outp     cap_cmim w=70.7u l=70.7u
 XCN0   cn       outn     cap_cmim w=70.7u l=70.7u
 XCN1   cn       outn     cap_cmim w=70.7u l=70.7u
 XCN2   cn       outn     cap_cmim w=70.7u l=70.7u
 XCN3   cn       outn     cap_cmim w=70.7u l=70.7u
+XCN4   cn       outn     cap_cmim w=70.7u l=70.7u
+XCN5   cn       outn     cap_cmim w=70.7u l=70.7u
 
 * ============================================================================
 * Search switches

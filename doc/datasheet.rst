@@ -69,8 +69,8 @@ coefficients come from ``model/loop.py`` and are listed below.
      - Value
      - Set by
    * - a1
-     - 0.5
-     - I_FS T / C_int1, with C_int1 = 30 pF a side
+     - 1/3
+     - I_FS T / C_int1, with C_int1 = 45 pF a side (0.45 at fast_hot, 0.27 at slow_cold)
    * - a2
      - 0.25
      - C_S2 / C_int2 = 1/16

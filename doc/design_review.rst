@@ -44,7 +44,7 @@ The table gives each finding, its failing case, severity, fix and the test or ru
        the 0.92 V of room inside the 0.2 V rail gaps.
      - blocks function rows
      - C_int1 is 30 pF a side. The loop coefficients were chosen for a low first-stage peak (half of
-       the full-scale step a cycle in the loop model).
+       the full-scale step a cycle in the loop model). Raised to 45 pF a side by D19.
      - own row v1_peak on the convert bench at every corner
    * - D4
      - The tap short carries the bridge imbalance, up to about 3.7 uA. Any resistance between the
@@ -208,12 +208,25 @@ sign, and found them sound. Two faults were shown.
      - None yet; the rows stand on signoff/pending with three recorded attempts
        (doc/failures.rst, item 18).
      - own cost rows on the search and convert benches
+   * - D19
+     - The first stage's step I_FS T / C_int1 follows VDD, the rppd sheet and the MIM capacitance
+       (1.33 times nominal at fast_hot), while the second stage's coefficients are capacitor ratios
+       and its compensation follows VDD alone. V1 reached 0.69 V at fast_hot against the 0.476 V
+       row, and the loop model with the corner's gains gives the same 1.3 steps.
+     - margin
+     - C_int1 of 45 pF a side: a1 is 1/3 nominally and 0.45 at fast_hot. V1 peaks at 0.21, 0.19 and
+       0.36 V (doc/failures.rst, item 22).
+     - v1_peak row at every corner on the convert bench; model/loop.py prints the peak with the
+       fast_hot gains
 
 5 Status
 --------
 
-Every whole-circuit bench now runs to its end at the three locked corners, with opamp1 and trim_dac
-from their extracted layouts. The search finds its code in 239.5 cycles at every corner, and the
-planted offsets of ``make search-offsets`` come back within half a step (doc/search_offsets.rst). The
-trim codes 0 and 15 find the same code at fast_hot (doc/search_trim_codes.rst). D6 waits for the
-sensor model. D17 and D18 stand as recorded above, with their rows on signoff/pending.
+Every whole-circuit bench runs to its end at the three locked corners, with opamp1 and trim_dac from
+their extracted layouts. The search finds its code in 239.5 cycles at every corner, and the planted
+offsets of ``make search-offsets`` come back within half a step (doc/search_offsets.rst). The trim
+codes 0 and 15 find the same code at fast_hot (doc/search_trim_codes.rst). With D19's fix the first
+integrator's peak is inside its row at every corner. D6 waits for the sensor model. D17 stands as a
+margin item; D18's cost rows stand on signoff/pending. The sign-off now fits CI's two hours because the
+whole-circuit decks use KLU, which removed the matrix factorisation's 45 % of the CPU
+(doc/failures.rst, item 21).

@@ -219,5 +219,22 @@ the 4,035-equation matrix with ngspice's default sparse solver. With ``.options 
 39.6 s, 2.2 s of it in the factorisation, at the same 1,588 timepoints and 4,503 iterations to within
 one. Full search runs with KLU gave the same code and offset at typical (code 64, 0.55 uV against
 0.56 uV) and took about 9 minutes each seven at a time; the fast_hot mismatch sample of item 20 ran to
-its end. The whole-circuit decks now use KLU, and the convert bench is listed first in the sign-off so
-that its three long runs start beside the searches.
+its end. The whole-circuit decks now use KLU.
+
+22 First-integrator peak at fast_hot, cause and fix
+---------------------------------------------------
+
+Item 19's peak has a cause that the loop model shows once its gains follow the corner. The first
+stage's step, I_FS T / C_int1, follows VDD, the rppd sheet and the MIM capacitance: at fast_hot it is
+1.33 times nominal (1.32 V, rppd and MIM at their bcs values). The second stage's coefficients are
+capacitor ratios, and its compensation charge follows VDD alone (1.1 times). With a1 at 1.33 / 1.1 of
+nominal and the V2 weight of 1.2 (D17), model/loop.py gives 1.3 steps of V1 at a mean of 0.63, where
+the convert bench measured 1.35. The model's report had also read its peak at six inputs only; on 29
+inputs from -0.7 to 0.7 the nominal peak is 0.8 of the step, not 0.5.
+
+Fix: C_int1 from 30 pF to 45 pF a side (six 7.5 pF MIM units), which puts a1 at 1/3 nominally, 0.45
+at fast_hot and 0.27 at slow_cold, all inside the range over which the model's sinc2 error stays at
+3e-7. The second stage's ratios are unchanged. model/loop.py now reads its peak on 29 inputs and
+prints it with the fast_hot gains as well. Convert bench, opamp1 and trim_dac extracted, run
+build/c45 of 2026-12-20: v1_peak 0.212, 0.187 and 0.361 V at typical, slow_cold and fast_hot (limit
+0.476 V), mean error 0.26, 0.27 and 0.15 % FS; the loops bench gives pm1 78.3 to 82.7 deg.

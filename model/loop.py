@@ -26,9 +26,9 @@ from scipy.signal import welch
 # Coefficients and circuit constants
 # ============================================================================
 
-A1, A2, K1, K2, C_COMP = 0.5, 0.25, 1.0, 0.25, 1.0
+A1, A2, K1, K2, C_COMP = 1.0 / 3.0, 0.25, 1.0, 0.25, 1.0
 
-C_INT1  = 30e-12     # first integrating capacitor, a side
+C_INT1  = 45e-12     # first integrating capacitor, a side
 R_UNIT  = 250e3      # FIR-DAC unit r (2r to VDD, r to VSS)
 PERIOD  = 1e-6       # clock period
 K2_SUM  = 1.0        # comparator sum: V1 + K2_SUM * V2, equal capacitors
@@ -99,7 +99,7 @@ def spread_margin(scales=(0.7, 0.85, 1.0, 1.2, 1.4), u=0.65, cycles=6000):
 # Report
 # ============================================================================
 
-def report(vdd=1.2, inputs=(-0.7, -0.4, 0.0, 0.25, 0.5, 0.7), cycles=6000):
+def report(vdd=1.2, inputs=tuple(np.linspace(-0.7, 0.7, 29)), cycles=6000):
     step1 = full_scale_current(vdd) * PERIOD / C_INT1
     scale1 = step1 / A1                  # volts of V1 per unit of x1
     scale2 = K2 * scale1 / K2_SUM         # volts of V2 per unit of x2
@@ -114,6 +114,13 @@ def report(vdd=1.2, inputs=(-0.7, -0.4, 0.0, 0.25, 0.5, 0.7), cycles=6000):
     slope = shaping_slope()
     spread_error = spread_margin()
 
+    # fast_hot: I_FS*T/C_int1 is 1.33x nominal (1.32 V, rppd and MIM at bcs),
+    # the compensation, which follows VDD, 1.1x
+    peak_fast = 0.0
+    for u in inputs:
+        _, x1, _ = simulate(u, cycles, a1=A1 * 1.33 / 1.1)
+        peak_fast = max(peak_fast, np.max(np.abs(x1[1000:])))
+
     ratios = {
         "C_S2/C_int2": A2 * scale2 / scale1,
         "C_c1/C_int2": 0.75 * C_COMP * scale2 / vdd,
@@ -122,11 +129,12 @@ def report(vdd=1.2, inputs=(-0.7, -0.4, 0.0, 0.25, 0.5, 0.7), cycles=6000):
         "C_sum2/C_sum1": K2_SUM,
     }
 
-    print(f"a1 = {A1}  a2 = {A2}  k1 = {K1}  k2 = {K2}  c = {C_COMP}")
+    print(f"a1 = {A1:.3f}  a2 = {A2}  k1 = {K1}  k2 = {K2}  c = {C_COMP}")
     print(f"vdd                 = {vdd:.2f} V")
     print(f"full scale          = {full_scale_current(vdd) * 1e6:.2f} uA")
     print(f"first stage step    = {step1:.3f} V a cycle at full scale")
     print(f"v1 peak             = {peak1 * scale1:.3f} V differential ({peak1 / A1:.2f} of the step)")
+    print(f"v1 peak, fast_hot a1 = {peak_fast * scale1 * 1.1:.3f} V differential at 1.32 V")
     print(f"v2 peak             = {peak2 * scale2:.3f} V differential")
     print(f"worst sinc2 error   = {worst_error:.1e} of full scale")
     print(f"noise shaping       = {slope:.1f} dB/decade")
