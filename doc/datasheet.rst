@@ -81,9 +81,11 @@ coefficients come from ``model/loop.py`` and are listed below.
      - 1
      - C_c1, C_c2, C_c3 = 0.133, 0.089, 0.044 of C_int2
 
-In that model the quantisation noise falls at 41 dB/decade, the first-stage peak is half of the
-full-scale step a cycle (0.21 V differential at 1.2 V), and the loop stays stable with a1 from 0.7 to
-1.4 times nominal. The V2 pair's weight follows opamp2's output common mode, which moves with its
+In that model the quantisation noise falls at 41 dB/decade, the first-stage peak over inputs from -0.7
+to 0.7 is 0.65 of the full-scale step a cycle (0.19 V differential at 1.2 V, 0.27 V with the fast_hot
+gains), and the loop stays stable with a1 from 0.7 to 1.4 times nominal. The step I_FS T / C_int1
+follows VDD, the rppd sheet and the MIM capacitance, while the second stage's coefficients are
+capacitor ratios, so a1 ranges from 0.27 at slow_cold to 0.45 at fast_hot (design review, D19). The V2 pair's weight follows opamp2's output common mode, which moves with its
 differential output, so it falls to 0.6 to 0.8 at slow_cold and rises to 1.1 to 1.3 at fast_hot (design
 review, D17). The convert bench's first-integrator peak covers it.
 
@@ -197,5 +199,41 @@ The layouts of the two drawn blocks are shown below (opamp1 124.6 by 171.6 um, t
 5 Characteristics
 -----------------
 
-The README's results table gives every row of the specification at each corner, with the run that made
-it and whether it comes from the schematic or the model.
+The main characteristics are listed below, from the CI run that the README's results table names, at
+the typical corner (1.2 V, 25 C) unless stated, with opamp1 and trim_dac from their extracted layouts.
+The README's table gives every row of the specification at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Characteristic
+     - Value
+   * - Supply current while converting
+     - 61.4 uA (51.8 uA at slow_cold, 76.0 uA at fast_hot)
+   * - Bitstream mean against the resistor balance
+     - 0.26 % FS (0.27 and 0.15 % FS at slow_cold and fast_hot)
+   * - Search time, reset release to READY
+     - 239.5 cycles at every corner
+   * - Start-up, VDD minimum to biases and common modes within 2 %
+     - 17.1 us (13.5 to 23.7 us over the corners)
+   * - First-opamp offset after the search, 10 mismatch samples a corner
+     - -90.1 to 61.0 uV over 29 of the 30 runs; slow_cold sample 10 is simulated with a 100 ns step
+       only (+23.9 uV)
+   * - First-integrator peak, differential
+     - 0.21 V (0.19 V at slow_cold, 0.36 V at fast_hot)
+   * - First-integrator phase margin
+     - 81.8 deg (78.3 to 82.7 deg over the corners)
+
+The first curve is the start-up search at typical: the supply ramp, RST_N released 50 us after VDD
+reaches 1.08 V, the first opamp's differential output in the search, which SHORT resets at each
+step's start and which moves less at each step as the code approaches the offset, and CODE as it is
+decided from the MSB. The
+second is the start of conversion after READY: the first integrator's output, which sits near its
+peak while the cleared delay line fills (D15), and the bitstream. Both come from ``doc/plots.py`` on the
+CI run's typical search and convert runs.
+
+.. image:: search_typical.png
+   :width: 80 %
+
+.. image:: convert_typical.png
+   :width: 80 %

@@ -222,11 +222,13 @@ sign, and found them sound. Two faults were shown.
 5 Status
 --------
 
-Every whole-circuit bench runs to its end at the three locked corners, with opamp1 and trim_dac from
-their extracted layouts. The search finds its code in 239.5 cycles at every corner, and the planted
+Every whole-circuit bench runs to its end at the three locked corners, and 29 of the search's 30
+mismatch runs do, with opamp1 and trim_dac from their extracted layouts. The search finds its code in 239.5 cycles at every corner, and the planted
 offsets of ``make search-offsets`` come back within half a step (doc/search_offsets.rst). The trim
 codes 0 and 15 find the same code at fast_hot (doc/search_trim_codes.rst). With D19's fix the first
 integrator's peak is inside its row at every corner. D6 waits for the sensor model. D17 stands as a
 margin item; D18's cost rows stand on signoff/pending. The sign-off now fits CI's two hours because the
 whole-circuit decks use KLU, which removed the matrix factorisation's 45 % of the CPU
-(doc/failures.rst, item 21).
+(doc/failures.rst, item 21). The offset row stands on signoff/pending with a 'tool:' reason: one of its
+30 mismatch runs, slow_cold sample 10, stops in the supply ramp on D16's defect, and a run of it with a
+100 ns maximum step stands in (doc/failures.rst, item 23).

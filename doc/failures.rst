@@ -238,3 +238,19 @@ at fast_hot and 0.27 at slow_cold, all inside the range over which the model's s
 prints it with the fast_hot gains as well. Convert bench, opamp1 and trim_dac extracted, run
 build/c45 of 2026-12-20: v1_peak 0.212, 0.187 and 0.361 V at typical, slow_cold and fast_hot (limit
 0.476 V), mean error 0.26, 0.27 and 0.15 % FS; the loops bench gives pm1 78.3 to 82.7 deg.
+
+23 A mismatch sample stopped in the slow_cold supply ramp
+---------------------------------------------------------
+
+In the CI run of commit 34ff6c2 (C_int1 45 pF), the search with slow_cold mismatch sample 10 stopped at
+8.82 us, with VDD at about 0.48 V in the ramp: "timestep too small, cause unrecorded", after the
+resistor models had warned of node voltages beyond their range on every instance, which is the diverged
+Newton iterate of D16 from which ngspice 45 retries. The same sample had run to its end with 30 pF. The
+stop is deterministic: a copy of the deck run to 12 us stopped at the same 8.82202 us with KLU and with
+the default solver. Two attempts carried the ramp: cshunt of 1 fF in place of 0.1 fF, and a maximum
+step of 100 ns in place of 200 ns. With the 100 ns step the sample ran to its end: code 69, offset
++23.9 uV, startup 13.8 us, 5 % more timepoints in reset and search. Neither is taken into the
+sign-off deck: each change of the Newton path moves such stops to other runs, and the last three
+batches of 33 to 36 whole-circuit runs each had about one stop in a different place (items 20 and 23),
+so a change needs a whole new batch to show that it carries every sample. The offset row stays on
+signoff/pending with a 'tool:' reason, and this run with the 100 ns step stands in for the sample.
