@@ -33,51 +33,70 @@ The IP's pins are listed below.
 | BITSTREAM | output | one bit a CLK period |
 | READY | output | high once the search has finished |
 
+The search logic (rtl/search_logic.sv) drives the core's SEARCH, SHORT, SAMPLE and CODE[6:0]; their
+states under reset, in the search and in conversion are in the datasheet, section 3.3.
+
 ## 2 Results
 
 The table gives every row of the specification and the project's own rows, with the value at each
-corner. The figures come from one CI run: `bash .ci/run` on a clean clone of commit 5ececbe on
-2026-12-20 at 01:33 UTC, which took 305 s and ended SIGNOFF OPEN (the "CI run" below). Every figure is
-from the schematic, because no block is drawn yet and the sensor model is not built yet. The whole-circuit
-benches are capped at 3 minutes in CI because a run needs an hour or more (doc/failures.rst, item 8),
-and their uncapped runs (`make record`) stopped with "timestep too small" before printing a figure, so
-those rows have no figure. Every row that is not met is on signoff/pending. The swing bench's first
-operating point needs ngspice's transient fallback, which signoff notes.
+corner. The figures come from one CI run, `bash .ci/run` on a clean clone of commit 798bee4 on
+2026-12-20 (16:50 to 17:53 UTC, 8 cores, 7 to 8 runs at a time), which took 3,795 s; hutcal ended SIGNOFF OPEN and
+opamp1 and trim_dac SIGNOFF PASS (the "CI run" below). "Extracted" means opamp1 and trim_dac from their capacitance-only extraction and
+every other block from its schematic. offset is the range over the ten mismatch samples at each corner;
+every other figure is the nominal run. Every row that is not met is on signoff/pending.
 
 | Row | Limit | typical | slow_cold | fast_hot | From | Run |
 |---|---|---|---|---|---|---|
-| offset | -150 to 150 uV, 10 samples a corner | no figure | no figure | no figure | schematic | CI run, capped; uncapped runs stopped (pending) |
-| search_time | at most 256 cycles | no figure | no figure | no figure | schematic | CI run, capped (pending); 232.5 cycles for the logic alone in d_cosim |
-| startup | at most 50 us | no figure | no figure | no figure | schematic | CI run, capped (pending) |
-| phase_margin | at least 55 deg | 85.3 | 86.2 | 81.8 | schematic | CI run |
-| swing_low | at most 0.2 V | 0.035 | 0.045 | 0.047 | schematic | CI run |
-| swing_high | at most 0.2 V | 0.076 | 0.055 | 0.113 | schematic | CI run |
-| phase_margin_cm1 | at least 45 deg | 76.0 | 77.0 | 73.2 | schematic | CI run |
+| offset | -150 to 150 uV, 10 samples a corner | -90.1 to 27.8 | -43.1 to 61.0 (9 samples) | -42.1 to 29.0 | extracted | CI run; slow_cold sample 10 stops in the supply ramp (ngspice 45, D16) and is on signoff/pending with a 'tool:' reason; run alone with a 100 ns maximum step it gives +23.9 uV (doc/failures.rst, item 23) |
+| search_time | at most 256 cycles | 239.5 | 239.5 | 239.5 | extracted | CI run |
+| startup | at most 50 us | 17.1 | 13.5 | 23.7 | extracted | CI run |
+| phase_margin | at least 55 deg | 81.8 | 82.7 | 78.3 | extracted | CI run |
+| swing_low | at most 0.2 V | 0.038 | 0.050 | 0.053 | extracted | CI run |
+| swing_high | at most 0.2 V | 0.072 | 0.055 | 0.107 | extracted | CI run |
+| phase_margin_cm1 | at least 45 deg | 76.7 | 79.2 | 71.4 | extracted | CI run |
 | phase_margin_2 | at least 45 deg | 89.2 | 90.2 | 89.0 | schematic | CI run |
 | phase_margin_cm2 | at least 45 deg | 65.1 | 68.0 | 63.8 | schematic | CI run |
-| function_typical | at most 1 % FS | no figure | | | schematic | CI run, capped (pending) |
-| function_corners | at most 2 % FS | no figure | no figure | no figure | schematic | CI run, capped (pending) |
-| supply_current | at most 120 uA | no figure | | | schematic | CI run, capped (pending); block benches add up to about 66 uA |
+| function_typical | at most 1 % FS | 0.262 | | | extracted | CI run |
+| function_corners | at most 2 % FS | 0.262 | 0.271 | 0.154 | extracted | CI run |
+| supply_current | at most 120 uA | 61.4 | | | extracted | CI run (51.8 and 76.0 uA at the other corners) |
 | agreement | at most 1 % FS | not built | | | model | pending |
 | temperature_error | at most 0.3 C | not built | not built | not built | model | pending |
 | resolution | at most 5 mK | not built | not built | not built | model | pending |
 | resolution_stretch | at most 1 mK (stretch) | not built | not built | not built | model | gates nothing |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | not built | | | RTL | pending |
 | flow_routing and slacks | 0 violations, slack at least 0 | not built | | | flow | pending |
-| v1_peak (own) | at most 0.476 V | no figure | no figure | no figure | schematic | CI run, capped (pending); loop model 0.21 V |
-| tail_headroom (own) | at least 0.1 V | | 0.254 | | schematic | CI run |
+| v1_peak (own) | at most 0.476 V | 0.212 | 0.187 | 0.361 | extracted | CI run |
+| tail_headroom (own) | at least 0.1 V | | 0.254 | | extracted | CI run |
 
-The CPU time of one run of each bench on one core is listed below. The loops and swing times were measured
-on single runs; the search and convert times are extrapolated from the uncapped runs that stopped.
+The bitstream means of the convert bench were 0.0098, -0.357 and 0.619 against resistor balances of
+0.0045, -0.363 and 0.616, over 64 cycles after 16 of settling. opamp1 and trim_dac pass their own
+sign-offs (DRC clean, LVS matched, signoff/opamp1.toml and signoff/trim_dac.toml), and the planted
+faults (Miller capacitors too small, opamp1's pair drains swapped in the layout) are caught.
 
-| Bench | Budget | CPU a run | Note |
+The plan's section 5 holds each whole-circuit bench to counted budgets, which the project's own cost
+rows judge. The counts below are from the same CI run, at the three corners' nominal runs (the
+samples' counts lie in the same ranges). The whole circuit has 798 PSP 103 devices (budget 800).
+
+| State | Timepoints a us | Budget | PSP evaluations a us | Budget |
+|---|---|---|---|---|
+| RST_N low (25 to 65 us) | 53 to 61 | 50 | 0.108 to 0.138 M | 0.15 M |
+| SEARCH high (80 to 300 us) | 63 to 70 | 50 | 0.135 to 0.160 M | 0.15 M |
+| conversion (64 cycles) | 285 to 319 | 150 | 0.77 to 0.88 M | 0.55 M |
+
+The rows outside their budgets are on signoff/pending with their attempts (doc/failures.rst, item 18;
+design review D18). The wall time of one run in the CI run, with 7 to 8 runs sharing the 8 cores, is
+listed below; a run uses one core.
+
+| Bench | Simulated | Wall time a run | Runs in the sign-off |
 |---|---|---|---|
-| loops | 1 min | about 7 s | three corners in CI run |
-| swing | 1 min | about 20 s | three corners in CI run |
-| search | 2 min | over an hour (about 15 s a simulated us, 350 us) | capped at 3 min in CI; uncapped runs stopped with "timestep too small" |
-| convert | 10 min | several hours (1,110 us) | capped at 3 min in CI; no complete run |
-| search_offset (sweep) | none | over 100 min (about 2.5 simulated us a CPU minute, ten runs on eight cores) | doc/search_offsets.rst; stopped unfinished |
-| model/loop.py | none | about 4 s | every CI run |
+| search | 324 us | 8.3 to 11.2 min (median 8.9) | 33 |
+| convert | 390 us, then an operating point | 20.3 to 21.2 min | 3 |
+| loops | .ac | 1.5 to 3.2 min | 3, and 3 more for the planted fault |
+| swing | .dc and .op | 1.7 to 7.1 min | 3 |
+
+The whole sign-off of hutcal took 3,763 s of the run's 3,795 s. On a machine with 2 cores it would
+need about four times as long, more than CI's two hours: the search state's counts would have to reach
+their budgets first.
 
 ## 3 Use
 
@@ -85,15 +104,26 @@ Two commands cover normal work.
 
 | Command | What it does |
 |---|---|
-| `make sim` | the whole circuit at the typical corner: search, then 800 cycles of conversion, printing the bitstream mean and the resistor balance |
+| `make sim` | the whole circuit at the typical corner: ramp, reset, search, then 16 cycles of settling and 64 of conversion, printing the bitstream mean and the resistor balance |
 | `make check` | the unit tests, the loop model and `signoff run` on every configuration in signoff/ |
 
-`make sizing` rewrites the gm/ID and delay tables in sizing/tables/, `make loop` prints the loop
-coefficients and capacitor ratios, and `make search-offsets` and `make search-trim-codes` run the recorded
-search sweeps into doc/.
+Other targets: `make layout` draws opamp1 and trim_dac into build/layout/, `make sizing` rewrites the
+gm/ID and delay tables in sizing/tables/, `make loop` prints the loop coefficients and capacitor
+ratios, `make search-offsets` and `make search-trim-codes` run the recorded search sweeps into doc/,
+and `make crossed-corners` runs the short block benches at the crossed corners (doc/crossed_corners.rst).
+`python3 doc/plots.py SEARCH_RUN CONVERT_RUN --run NAME` draws the datasheet's curves from a search and
+a convert run folder; it needs matplotlib, which CI does not use and does not install.
 
 The project needs `signoff`, the sign-off command installed on this machine, with ngspice 45, Icarus
 Verilog 13 and the IHP SG13G2 kit under `$PDK_ROOT`. Only `SIGNOFF PASS`, the last line of
 `signoff run`, is a sign-off. `SIGNOFF OPEN` means that every failing item is listed in
 signoff/pending, which CI prints. CI runs `bash .ci/run`, which installs the Python packages, builds the
-logic and runs `make check`.
+logic and the layouts and runs `make check`.
+
+## 4 Documents
+
+doc/datasheet.rst describes the IP, its pins, operation, blocks and curves; doc/design_review.rst is the
+review table (D1 to D19); doc/failures.rst keeps each design failure with its cause and fix;
+doc/search_offsets.rst, doc/search_trim_codes.rst and doc/crossed_corners.rst record the review's
+sweeps. The two search sweeps were run before C_int1 became 45 pF a side; C_int1 is disconnected
+during the search and the residual is a DC figure, so they were not run again.
