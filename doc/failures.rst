@@ -193,8 +193,8 @@ The convert bench at fast_hot (mean 0.63, I_FS 15.3 uA) found the first integrat
 room at 1.08 V) and the loop model's 0.5 full-scale steps. The outputs stayed 0.3 V from the rails and
 the mean error was 0.54 % FS, so the conversion is unharmed. The swing comes and goes with a period of
 about 16 cycles, an idle pattern at this input. One cause shown by the review of the changed
-architecture is the V2 pair's weight of 1.1 to 1.3 at fast_hot (D17). Not fixed; the row stands on
-signoff/pending.
+architecture is the V2 pair's weight of 1.1 to 1.3 at fast_hot (D17). The cause that sets it and
+its fix are in item 22.
 
 20 A mismatch sample stopped on its first clock edge
 ----------------------------------------------------

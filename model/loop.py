@@ -34,6 +34,11 @@ PERIOD  = 1e-6       # clock period
 K2_SUM  = 1.0        # comparator sum: V1 + K2_SUM * V2, equal capacitors
 TAPS    = 4
 
+# fast_hot (1.32 V, rppd and MIM at bcs): the first stage's step I_FS*T/C_int1
+# is 1.33x nominal, the compensation charge, which follows VDD alone, 1.1x
+FAST_STEP = 1.33
+FAST_VDD  = 1.1
+
 
 def full_scale_current(vdd, r_unit=R_UNIT):
     """Differential FIR-DAC full scale, 8 VDD / (3 r)."""
@@ -114,11 +119,9 @@ def report(vdd=1.2, inputs=tuple(np.linspace(-0.7, 0.7, 29)), cycles=6000):
     slope = shaping_slope()
     spread_error = spread_margin()
 
-    # fast_hot: I_FS*T/C_int1 is 1.33x nominal (1.32 V, rppd and MIM at bcs),
-    # the compensation, which follows VDD, 1.1x
     peak_fast = 0.0
     for u in inputs:
-        _, x1, _ = simulate(u, cycles, a1=A1 * 1.33 / 1.1)
+        _, x1, _ = simulate(u, cycles, a1=A1 * FAST_STEP / FAST_VDD)
         peak_fast = max(peak_fast, np.max(np.abs(x1[1000:])))
 
     ratios = {
@@ -134,7 +137,7 @@ def report(vdd=1.2, inputs=tuple(np.linspace(-0.7, 0.7, 29)), cycles=6000):
     print(f"full scale          = {full_scale_current(vdd) * 1e6:.2f} uA")
     print(f"first stage step    = {step1:.3f} V a cycle at full scale")
     print(f"v1 peak             = {peak1 * scale1:.3f} V differential ({peak1 / A1:.2f} of the step)")
-    print(f"v1 peak, fast_hot a1 = {peak_fast * scale1 * 1.1:.3f} V differential at 1.32 V")
+    print(f"v1 peak, fast_hot a1 = {peak_fast * scale1 * FAST_VDD:.3f} V differential at 1.32 V")
     print(f"v2 peak             = {peak2 * scale2:.3f} V differential")
     print(f"worst sinc2 error   = {worst_error:.1e} of full scale")
     print(f"noise shaping       = {slope:.1f} dB/decade")
