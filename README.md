@@ -39,8 +39,8 @@ states under reset, in the search and in conversion are in the datasheet, sectio
 ## 2 Results
 
 The table gives every row of the specification and the project's own rows, with the value at each
-corner. The figures come from one CI run, `bash .ci/run` on a clean clone of commit 798bee4 on
-2026-12-20 (16:50 to 17:53 UTC, 8 cores, 7 to 8 runs at a time), which took 3,795 s; hutcal ended SIGNOFF OPEN and
+corner. The figures come from one CI run, `bash .ci/run` on a clean clone of commit 45777b6 on
+2026-12-20 (17:56 to 18:58 UTC, 8 cores, 7 to 8 runs at a time), which took 3,698 s; hutcal ended SIGNOFF OPEN and
 opamp1 and trim_dac SIGNOFF PASS (the "CI run" below). "Extracted" means opamp1 and trim_dac from their capacitance-only extraction and
 every other block from its schematic. offset is the range over the ten mismatch samples at each corner;
 every other figure is the nominal run. Every row that is not met is on signoff/pending.
@@ -89,12 +89,12 @@ listed below; a run uses one core.
 
 | Bench | Simulated | Wall time a run | Runs in the sign-off |
 |---|---|---|---|
-| search | 324 us | 8.3 to 11.2 min (median 8.9) | 33 |
-| convert | 390 us, then an operating point | 20.3 to 21.2 min | 3 |
-| loops | .ac | 1.5 to 3.2 min | 3, and 3 more for the planted fault |
-| swing | .dc and .op | 1.7 to 7.1 min | 3 |
+| search | 324 us | 8.4 to 10.5 min (median 9.2) | 33 |
+| convert | 390 us, then an operating point | 19.6 to 20.4 min | 3 |
+| loops | .ac | 1.7 to 2.8 min | 3, and 3 more for the planted fault |
+| swing | .dc and .op | 1.4 to 6.3 min | 3 |
 
-The whole sign-off of hutcal took 3,763 s of the run's 3,795 s. On a machine with 2 cores it would
+The whole sign-off of hutcal took 3,666 s of the run's 3,698 s. On a machine with 2 cores it would
 need about four times as long, more than CI's two hours: the search state's counts would have to reach
 their budgets first.
 
