@@ -54,9 +54,10 @@ search-offsets: rtl layout
 search-trim-codes: rtl layout
 	$(PYTHON) benches/sweep.py search-trim-codes --out doc/search_trim_codes.rst
 
-# the short block benches at crossed corners, outside the sign-off
+# the short block benches at crossed corners, outside the sign-off; convert
+# is the shortest bench of the comparator, clock_phases, fir_dac and bridge
 crossed-corners: rtl layout
-	$(SIGNOFF) sim benches/crossed.toml loops swing --samples 0 -j 2 --out build/crossed \
+	$(SIGNOFF) sim benches/crossed.toml loops swing convert --samples 0 -j 6 --out build/crossed \
 	  --corner slow_hot_low,fast_hot_low,fast_cold_high,slow_cold_fastpassive,fast_hot_slowpassive,slow_hot_high
 
 # ============================================================================

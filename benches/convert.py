@@ -32,6 +32,27 @@ LAST_SEARCH = 240    # release to READY, cycles, with margin
 COST_RESET  = (25, 65)
 COST_SEARCH = (80, 300)
 
+# Switching instants (architecture, section 5: at most 12 a period in
+# conversion). Every core node that swings rail to rail in conversion, found
+# from a conversion run that saved all nodes; the top-level bit is the
+# comparator's output.
+SWITCHING_NODES = (
+    "bit xcore.ph1 xcore.ph1b xcore.ph2 xcore.strobe "
+    "xcore.xclock.hi_n xcore.xclock.lo_n xcore.xclock.xgl.net2 xcore.xclock.xgl.net3 "
+    "xcore.xclock.xgs.net1 "
+    "xcore.xcmp.x1 xcore.xcmp.x2 xcore.xcmp.outa xcore.xcmp.outb xcore.xcmp.set "
+    "xcore.xcmp.clr xcore.xcmp.q xcore.xcmp.qb "
+    "xcore.c1p xcore.c1n xcore.c2p xcore.c2n xcore.c3p xcore.c3n"
+).split() + [
+    f"xcore.xdac.{name.format(tap)}" for tap in range(1, 5) for name in (
+        "m{}a", "m{}b", "m{}f", "d{}", "d{}b", "s{}f", "p{}t", "n{}t", "sink{}", "source{}",
+        "xg{}1.net1", "xg{}2.net1")]
+# An instant opens at a crossing of VDD/2 and holds every crossing of any
+# listed node within one fan-out-of-four delay of sg13g2_inv_1 at typical
+# (45 to 48 ps), so gates that switch one after another count apart once
+# they are more than that delay apart.
+INSTANT_WINDOW = 50e-12
+
 
 # ============================================================================
 # Decks
@@ -65,13 +86,15 @@ def transient_deck(header, netlist, vdd):
     marks = [*COST_RESET, *COST_SEARCH, *cost_convert]
     nodes = ("v(vdd) v(clk) v(rst_n) v(ready) v(bit) v(xcore.vgp) v(xcore.vgn) "
              "v(xcore.v1p) v(xcore.v1n) i(vsup)")
+    switching = " ".join(f"v({node})" for node in SWITCHING_NODES)
     control = ["set xtrtol=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
-               f"save {nodes}"]
+               f"save {nodes}", f"save {switching}"]
     control += [f"stop when time = {mark}u" for mark in marks]
     control.append(f"tran 50n {t_stop * 1e6:.0f}u 0 200n")
     for mark in marks:
         control += [f'echo "cost mark {mark}"', "rusage tranpoints traniter", "resume"]
-    control += ["show all : w > devices.txt", f"wrdata convert.dat {nodes}"]
+    control += ["show all : w > devices.txt", f"wrdata convert.dat {nodes}",
+                f"wrdata instants.dat {switching}"]
     text = [
         "HUTCAL conversion: bitstream mean, supply current, first-integrator peak",
         f".include {header}",
@@ -171,7 +194,30 @@ def conversion_figures(table, settle=SETTLE, cycles=CONVERT):
         "idd_ua": -measure.window_mean(time, measure.column(table, "i(vsup)"), start, stop) * 1e6,
         "v1_peak_v": float(np.max(np.abs(v1[inside]))),
         "bits": len(bits),
+        "start": start, "stop": stop, "supply": supply,
     }
+
+
+def switching_instants(table, start, stop, supply, window=INSTANT_WINDOW):
+    """Distinct switching instants a clock period between start and stop: the
+    crossings of VDD/2 by every listed node, in time order, grouped into
+    instants that each open at a crossing and last one window."""
+    time = measure.column(table, "time")
+    inside = (time >= start) & (time <= stop)
+    time = time[inside]
+    crossings = []
+    for node in SWITCHING_NODES:
+        value = measure.column(table, f"v({node})")[inside]
+        above = value > supply / 2
+        for index in np.flatnonzero(above[1:] != above[:-1]):
+            t0, t1 = time[index], time[index + 1]
+            v0, v1 = value[index], value[index + 1]
+            crossings.append(t0 + (supply / 2 - v0) * (t1 - t0) / (v1 - v0))
+    count, opened = 0, -math.inf
+    for moment in sorted(crossings):
+        if moment - opened > window:
+            count, opened = count + 1, moment
+    return count / ((stop - start) / PERIOD)
 
 
 def expected_mean(table):
@@ -213,6 +259,9 @@ def main(argv=None):
         deck, cost_convert = transient_deck(header, netlist, vdd)
         run_ngspice(folder, "convert.sp", deck)
         figures = conversion_figures(measure.read_table(os.path.join(folder, "convert.dat")))
+        figures["convert_instants_per_period"] = switching_instants(
+            measure.read_table(os.path.join(folder, "instants.dat")),
+            figures.pop("start"), figures.pop("stop"), figures.pop("supply"))
         run_ngspice(folder, "balance.sp", balance_deck(header, netlist, vdd, figures["common_mode_v"]))
         figures.update(expected_mean(measure.read_table(os.path.join(folder, "balance.dat"))))
         figures["mean_error_pct"] = 100 * abs(figures["mean"] - figures["expected_mean"]) / 2

@@ -33,6 +33,8 @@ Bservn  0 xcore.vgn I =  {g_servo/2}*v(servo)*(v(xcore.v1p)-v(xcore.v1n))
 * cshunt, 0.1 fF on every node, and gear carried the supply ramp at slow_cold.
 * rshunt, 1 pS on every node, also ties the kit resistors' thermal nodes,
 * on one of which a mismatch run stopped (doc/failures.rst).
+* The 100 ns maximum step carried the one mismatch sample that stopped in
+* the slow_cold ramp with 200 ns (doc/failures.rst).
 * klu: the sparse LU of the 4035 equations took 45 % of the CPU with the
 * default solver and 3 % with KLU, at the same timepoints and iterations.
 .options klu convstep=1e3 convabsstep=1e3 cshunt=1e-16 rshunt=1e12 method=gear
@@ -53,7 +55,7 @@ stop when time = 25u
 stop when time = 65u
 stop when time = 80u
 stop when time = 300u
-tran 50n 324u 0 200n
+tran 50n 324u 0 100n
 echo "cost mark 25"
 rusage tranpoints traniter
 resume

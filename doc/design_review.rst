@@ -159,8 +159,9 @@ it added D11 to D16. The table gives each finding with its fix and the run that 
        iterate, so the run stops.
      - blocks every whole-circuit row
      - gear with cshunt of 0.1 fF, and breakpoints 1 ns ahead of every edge that moves the loop and
-       0.8 to 1.2 ns into it, from bench sources that drive nothing (doc/failures.rst, items 13 to 17).
-     - every whole-circuit bench to its end at three corners
+       0.8 to 1.2 ns into it, from bench sources that drive nothing (doc/failures.rst, items 13 to 17);
+       rshunt of 1 pS (item 20) and, in the search bench, a maximum step of 100 ns (item 23).
+     - every whole-circuit bench to its end at three corners, and the search's 30 mismatch runs
 
 3 Changes to the architecture
 -----------------------------
@@ -198,16 +199,22 @@ sign, and found them sound. Two faults were shown.
        1.3 and the loop model is unaffected.
      - margin
      - None yet. A linear common-mode sense in opamp2 (resistive averaging, as in opamp1) would hold
-       the weight at 1.
-     - v1_peak row at every corner on the convert bench
+       the weight at 1. At the crossing of slow transistors, 1.08 V and -40 C with the fast passives
+       the convert bench gives a V1 peak of 0.631 V against the 0.476 V row (doc/crossed_corners.rst,
+       section 2), listed on signoff/pending.
+     - v1_peak row at every corner on the convert bench; ``make crossed-corners``
    * - D18
-     - The reworked circuit misses the counted budgets: 317 timepoints and 0.69 M evaluations a us
-       in conversion, 63 to 70 timepoints in the search and 53 to 61 in reset, and about 15 distinct
-       switching instants a period against 12.
+     - The reworked circuit misses the counted budgets: 285 to 319 timepoints and 0.77 to 0.88 M
+       evaluations a us in conversion, 63 to 70 timepoints in the search and 53 to 61 in reset.
+       Counted from the waveforms, conversion has 26 switching instants a period against 12: 10 from
+       clock_phases, 8 from the comparator and 13 from the FIR-DAC, at 12.5 timepoints each. With
+       only clock_phases switching, the conversion state costs 153 to 175 timepoints a us.
      - margin
-     - None yet; the rows stand on signoff/pending with three recorded attempts
-       (doc/failures.rst, item 18).
-     - own cost rows on the search and convert benches
+     - None yet. Reaching 12 instants needs the blocks to share edges (comparator strobed by an
+       existing phase edge, the FIR-DAC's drive in the same instant as its flip-flops, fewer gates
+       from CLK to the phases), a redesign of the clocking. The rows stand on signoff/pending with
+       three recorded attempts each (doc/failures.rst, items 18 and 24).
+     - own cost rows on the search and convert benches, the instant count among them
    * - D19
      - The first stage's step I_FS T / C_int1 follows VDD, the rppd sheet and the MIM capacitance
        (1.33 times nominal at fast_hot), while the second stage's coefficients are capacitor ratios
@@ -222,13 +229,14 @@ sign, and found them sound. Two faults were shown.
 5 Status
 --------
 
-Every whole-circuit bench runs to its end at the three locked corners, and 29 of the search's 30
-mismatch runs do, with opamp1 and trim_dac from their extracted layouts. The search finds its code in 239.5 cycles at every corner, and the planted
-offsets of ``make search-offsets`` come back within half a step (doc/search_offsets.rst). The trim
-codes 0 and 15 find the same code at fast_hot (doc/search_trim_codes.rst). With D19's fix the first
-integrator's peak is inside its row at every corner. D6 waits for the sensor model. D17 stands as a
-margin item; D18's cost rows stand on signoff/pending. The sign-off now fits CI's two hours because the
-whole-circuit decks use KLU, which removed the matrix factorisation's 45 % of the CPU
-(doc/failures.rst, item 21). The offset row stands on signoff/pending with a 'tool:' reason: one of its
-30 mismatch runs, slow_cold sample 10, stops in the supply ramp on D16's defect, and a run of it with a
-100 ns maximum step stands in (doc/failures.rst, item 23).
+Every whole-circuit bench runs to its end at the three locked corners, and so do all 30 of the
+search's mismatch runs, with opamp1 and trim_dac from their extracted layouts, since the search bench
+steps at most 100 ns (doc/failures.rst, item 23); the offset row is met at every corner. The search
+finds its code in 239.5 cycles at every corner, and the planted offsets of ``make search-offsets``
+come back within half a step (doc/search_offsets.rst). The trim codes 0 and 15 find the same code at
+fast_hot (doc/search_trim_codes.rst). With D19's fix the first integrator's peak is inside its row at
+every corner. D6 waits for the sensor model. D17 stands as a margin item. D18's cost rows stand on
+signoff/pending: the convert bench now counts its switching instants, 24.9 a period at typical against
+12, and the analysis of doc/failures.rst, item 24, puts the budget beyond this clocking. The sign-off
+fits CI's two hours because the whole-circuit decks use KLU, which removed the matrix factorisation's
+45 % of the CPU (doc/failures.rst, item 21).

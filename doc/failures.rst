@@ -254,3 +254,58 @@ sign-off deck: each change of the Newton path moves such stops to other runs, an
 batches of 33 to 36 whole-circuit runs each had about one stop in a different place (items 20 and 23),
 so a change needs a whole new batch to show that it carries every sample. The offset row stays on
 signoff/pending with a 'tool:' reason, and this run with the 100 ns step stands in for the sample.
+
+A whole batch then showed the 100 ns step carrying every run: the search bench at the three corners
+with its ten mismatch samples each, 33 runs (``signoff sim signoff/hutcal.toml search --samples 10``,
+run build/b100 of 2026-12-20), all ran to their end. The offsets were -90.1 to 27.8, -43.1 to 61.0
+(sample 10 at +23.9 uV) and -42.1 to 29.0 uV, the same ranges as the other 29 samples gave with
+200 ns. In the nominal runs the step added 1 to 4 % to the timepoints of reset and search at typical
+and fast_hot, and 14 to 18 % at slow_cold. The search bench now steps at most
+100 ns and the offset row is met. The search sweeps' deck (benches/search_offset.sp) keeps the 200 ns
+with which doc/search_offsets.rst and doc/search_trim_codes.rst were run.
+
+24 Conversion state above its counted budget
+--------------------------------------------
+
+The convert bench runs the conversion at 285 to 319 timepoints and 0.77 to 0.88 M PSP evaluations a
+us (budgets 150 and 0.55 M). The plan ties the timepoints to the switching instants, at about 13
+timepoints each, and allows 12 a period. The instants are now counted from the waveforms by the
+convert bench (``convert_instants_per_period``): every crossing of VDD/2 by each of the 72 core nodes
+that swing rail to rail in conversion, in time order, grouped into instants that open at a crossing
+and last one fan-out-of-four delay of sg13g2_inv_1 at typical (45 to 48 ps in a run of three
+inverters each loaded by three more, build/exp of 2026-12-20). Gates that switch one after another
+thus count as separate instants once they are more than that delay apart.
+
+The attempts ran on a conversion-only copy of the convert deck (logic replaced by fixed sources at
+code 64, ``.options trtol=1`` in place of the XSPICE devices' truncation tolerance, 30 to 40 us of a
+typical run, runs in build/exp of 2026-12-20). The copy gives 326 timepoints a us (254 accepted, 72
+rejected) and 0.89 M evaluations, where the convert bench gives 319 and 0.87 M at typical, and 26.1
+instants a period, where the convert bench gives 24.9. Counted alone, clock_phases gives 10.0 of
+them, the comparator 7.7 and the FIR-DAC 13.3, at 12.5 timepoints an instant.
+
+- Clock edges of 0.5 ns in place of 2 ns, the step guard scaled with them: 329 timepoints a us, no
+  change.
+- Trapezoidal integration, plain and with xmu 0.4: both stopped in the supply ramp at 4.7 to 4.9 us.
+- trtol 7, as xtrtol 7 would give: 178 timepoints a us, still above 150; trtol 2 stopped in the
+  ramp at 6 us. xtrtol stays 1 in any case, because 7 let latches change state without their clock
+  (D16).
+
+Diagnostic copies show where the cost lies: with the FIR-DAC's clock held, 241 timepoints a us; with
+the comparator's strobe held, 212; with the FIR-DAC, the comparator and integrator2's phases all held,
+so that only clock_phases switches, 175, and 153 without the step guard. The non-overlapping phases
+alone, unloaded, thus cost about the whole budget. Reaching 12 instants needs the three blocks to
+share their edges: the comparator strobed by a phase edge that already exists, the FIR-DAC's drive
+switching in the same instant as its flip-flops, and fewer gates between CLK and the phases. That is a
+redesign of the clocking, not made here; the rows stay on signoff/pending with these figures.
+
+25 First-integrator peak at a crossed corner
+--------------------------------------------
+
+The convert bench at the six crossed corners (``make crossed-corners``, run build/crossed_convert of
+2026-12-20) ran to its end at each and met the mean-error and supply rows, but the crossing of slow
+transistors at 1.08 V and -40 C with the fast passives gave a V1 peak of 0.631 V against the 0.476 V
+of its own row (0.19 to 0.36 V at the locked corners). Cause: the fast passives raise the first
+stage's step by about 9 % (item 22), and at slow and cold opamp2's output common mode lowers the
+weight of V2 in the comparator's sum to 0.6 to 0.8 (design review D17), which the loop model shows
+raising the peak. The mean error there is 0.25 % FS and the peak is inside the 0.68 V of room. Fix,
+not made yet: D17's linear common-mode sense in opamp2. The case is listed on signoff/pending.

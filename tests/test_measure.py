@@ -228,6 +228,42 @@ def test_conversion_figures_known_answers():
     assert convert.conversion_figures(conversion_table([-1, -1, -1, 1]))["mean"] == pytest.approx(-0.5, abs=5e-3)
 
 
+def switching_table(events, periods=4):
+    """Every listed node low, except those in `events`: node -> the times
+    into each period at which it crosses VDD/2, alternately rising and
+    falling, each crossing a 10 ps ramp."""
+    corners = {0.0, periods * PERIOD}
+    waves = {}
+    for node, moments in events.items():
+        points = [(0.0, 0.0)]
+        level = 0.0
+        for period in range(periods):
+            for moment in moments:
+                middle = period * PERIOD + moment
+                points += [(middle - 5e-12, level), (middle + 5e-12, 1.2 - level)]
+                level = 1.2 - level
+        points.append((periods * PERIOD, level))
+        corners.update(t for t, _ in points)
+        waves[node] = points
+    time = np.array(sorted(corners))
+    table = {"time": time}
+    for node in convert.SWITCHING_NODES:
+        points = waves.get(node, [(0.0, 0.0), (periods * PERIOD, 0.0)])
+        table[f"v({node})"] = np.interp(time, *zip(*points))
+    return table
+
+
+def test_switching_instants_group_one_gate_delay():
+    # a crossing 20 ps after another is the same instant, 80 ps after it a new one
+    table = switching_table({"xcore.ph1": [100e-9, 600e-9], "xcore.ph1b": [100.02e-9, 600.08e-9],
+                             "xcore.xdac.d1": [300e-9, 800e-9]})
+    assert convert.switching_instants(table, 0.0, 4 * PERIOD, 1.2) == pytest.approx(5)
+    # a chain of six gates 60 ps apart counts six instants an edge, not one
+    chain = {node: [100e-9 + 60e-12 * index, 600e-9 + 60e-12 * index]
+             for index, node in enumerate(convert.SWITCHING_NODES[:6])}
+    assert convert.switching_instants(switching_table(chain), 0.0, 4 * PERIOD, 1.2) == pytest.approx(12)
+
+
 def balance_table(bridge_ua, ones_ua, zeros_ua):
     time = np.linspace(0, 11.8e-6, 1181)
     ones = time < 6e-6
