@@ -215,10 +215,9 @@ The README's table gives every row of the specification at each corner.
    * - Search time, reset release to READY
      - 239.5 cycles at every corner
    * - Start-up, VDD minimum to biases and common modes within 2 %
-     - 17.1 us (13.5 to 23.7 us over the corners)
+     - 17.1 us (13.6 to 23.7 us over the corners)
    * - First-opamp offset after the search, 10 mismatch samples a corner
-     - -90.1 to 61.0 uV over 29 of the 30 runs; slow_cold sample 10 is simulated with a 100 ns step
-       only (+23.9 uV)
+     - -90.1 to 61.0 uV over the 30 runs
    * - First-integrator peak, differential
      - 0.21 V (0.19 V at slow_cold, 0.36 V at fast_hot)
    * - First-integrator phase margin

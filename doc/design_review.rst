@@ -206,9 +206,10 @@ sign, and found them sound. Two faults were shown.
    * - D18
      - The reworked circuit misses the counted budgets: 285 to 319 timepoints and 0.77 to 0.88 M
        evaluations a us in conversion, 63 to 70 timepoints in the search and 53 to 61 in reset.
-       Counted from the waveforms, conversion has 26 switching instants a period against 12: 10 from
-       clock_phases, 8 from the comparator and 13 from the FIR-DAC, at 12.5 timepoints each. With
-       only clock_phases switching, the conversion state costs 153 to 175 timepoints a us.
+       Counted from the waveforms, conversion has 18.1 to 32.9 switching instants a period over the
+       corners (24.9 at typical) against 12; counted alone at typical, 10 come from clock_phases, 8
+       from the comparator and 13 from the FIR-DAC, at 12.5 timepoints each. With only clock_phases
+       switching, the conversion state costs 153 to 175 timepoints a us.
      - margin
      - None yet. Reaching 12 instants needs the blocks to share edges (comparator strobed by an
        existing phase edge, the FIR-DAC's drive in the same instant as its flip-flops, fewer gates
@@ -236,7 +237,7 @@ finds its code in 239.5 cycles at every corner, and the planted offsets of ``mak
 come back within half a step (doc/search_offsets.rst). The trim codes 0 and 15 find the same code at
 fast_hot (doc/search_trim_codes.rst). With D19's fix the first integrator's peak is inside its row at
 every corner. D6 waits for the sensor model. D17 stands as a margin item. D18's cost rows stand on
-signoff/pending: the convert bench now counts its switching instants, 24.9 a period at typical against
+signoff/pending: the convert bench now counts its switching instants, 18.1 to 32.9 a period against
 12, and the analysis of doc/failures.rst, item 24, puts the budget beyond this clocking. The sign-off
 fits CI's two hours because the whole-circuit decks use KLU, which removed the matrix factorisation's
 45 % of the CPU (doc/failures.rst, item 21).

@@ -39,17 +39,17 @@ states under reset, in the search and in conversion are in the datasheet, sectio
 ## 2 Results
 
 The table gives every row of the specification and the project's own rows, with the value at each
-corner. The figures come from one CI run, `bash .ci/run` on a clean clone of commit 45777b6 on
-2026-12-20 (17:56 to 18:58 UTC, 8 cores, 7 to 8 runs at a time), which took 3,698 s; hutcal ended SIGNOFF OPEN and
-opamp1 and trim_dac SIGNOFF PASS (the "CI run" below). "Extracted" means opamp1 and trim_dac from their capacitance-only extraction and
+corner. The figures come from one CI run, `bash .ci/run` on a clean clone of commit e3a4e62 on
+2026-12-20 (21:04 to 21:51 UTC, 8 cores), which took 2,785 s; hutcal ended SIGNOFF OPEN and opamp1
+and trim_dac SIGNOFF PASS (the "CI run" below). "Extracted" means opamp1 and trim_dac from their capacitance-only extraction and
 every other block from its schematic. offset is the range over the ten mismatch samples at each corner;
 every other figure is the nominal run. Every row that is not met is on signoff/pending.
 
 | Row | Limit | typical | slow_cold | fast_hot | From | Run |
 |---|---|---|---|---|---|---|
-| offset | -150 to 150 uV, 10 samples a corner | -90.1 to 27.8 | -43.1 to 61.0 (9 samples) | -42.1 to 29.0 | extracted | CI run; slow_cold sample 10 stops in the supply ramp (ngspice 45, D16) and is on signoff/pending with a 'tool:' reason; run alone with a 100 ns maximum step it gives +23.9 uV (doc/failures.rst, item 23) |
+| offset | -150 to 150 uV, 10 samples a corner | -90.1 to 27.8 | -43.1 to 61.0 | -42.1 to 29.0 | extracted | CI run |
 | search_time | at most 256 cycles | 239.5 | 239.5 | 239.5 | extracted | CI run |
-| startup | at most 50 us | 17.1 | 13.5 | 23.7 | extracted | CI run |
+| startup | at most 50 us | 17.1 | 13.6 | 23.7 | extracted | CI run |
 | phase_margin | at least 55 deg | 81.8 | 82.7 | 78.3 | extracted | CI run |
 | swing_low | at most 0.2 V | 0.038 | 0.050 | 0.053 | extracted | CI run |
 | swing_high | at most 0.2 V | 0.072 | 0.055 | 0.107 | extracted | CI run |
@@ -65,7 +65,7 @@ every other figure is the nominal run. Every row that is not met is on signoff/p
 | resolution_stretch | at most 1 mK (stretch) | not built | not built | not built | model | gates nothing |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | not built | | | RTL | pending |
 | flow_routing and slacks | 0 violations, slack at least 0 | not built | | | flow | pending |
-| v1_peak (own) | at most 0.476 V | 0.212 | 0.187 | 0.361 | extracted | CI run |
+| v1_peak (own) | at most 0.476 V | 0.212 | 0.187 | 0.361 | extracted | CI run; 0.631 V at one crossed corner, listed on signoff/pending (doc/crossed_corners.rst) |
 | tail_headroom (own) | at least 0.1 V | | 0.254 | | extracted | CI run |
 
 The bitstream means of the convert bench were 0.0098, -0.357 and 0.619 against resistor balances of
@@ -75,26 +75,30 @@ faults (Miller capacitors too small, opamp1's pair drains swapped in the layout)
 
 The plan's section 5 holds each whole-circuit bench to counted budgets, which the project's own cost
 rows judge. The counts below are from the same CI run, at the three corners' nominal runs (the
-samples' counts lie in the same ranges). The whole circuit has 798 PSP 103 devices (budget 800).
+samples' counts lie within a few per cent of these ranges: 56 to 63 and 66 to 72 timepoints, 0.115 to
+0.163 M evaluations). The whole circuit has 798 PSP 103 devices (budget 800).
 
 | State | Timepoints a us | Budget | PSP evaluations a us | Budget |
 |---|---|---|---|---|
-| RST_N low (25 to 65 us) | 53 to 61 | 50 | 0.108 to 0.138 M | 0.15 M |
-| SEARCH high (80 to 300 us) | 63 to 70 | 50 | 0.135 to 0.160 M | 0.15 M |
-| conversion (64 cycles) | 285 to 319 | 150 | 0.77 to 0.88 M | 0.55 M |
+| RST_N low (25 to 65 us), search bench | 57 to 63 | 50 | 0.124 to 0.138 M | 0.15 M |
+| SEARCH high (80 to 300 us), search bench | 67 to 72 | 50 | 0.149 to 0.162 M | 0.15 M |
+| conversion (64 cycles), convert bench | 285 to 319 | 150 | 0.77 to 0.88 M | 0.55 M |
 
-The rows outside their budgets are on signoff/pending with their attempts (doc/failures.rst, item 18;
-design review D18). The wall time of one run in the CI run, with 7 to 8 runs sharing the 8 cores, is
+The convert bench also counts the distinct switching instants a clock period in conversion, from the
+waveforms of the 72 core nodes that swing rail to rail (benches/convert.py; doc/failures.rst, item 24
+says how): 24.9 at typical, 32.9 at slow_cold and 18.1 at fast_hot, against the plan's 12. The rows
+outside their budgets are on signoff/pending with their attempts (doc/failures.rst, items 18 and 24;
+design review D18). The wall time of one run in the CI run, with up to 8 runs sharing the 8 cores, is
 listed below; a run uses one core.
 
 | Bench | Simulated | Wall time a run | Runs in the sign-off |
 |---|---|---|---|
-| search | 324 us | 8.4 to 10.5 min (median 9.2) | 33 |
-| convert | 390 us, then an operating point | 19.6 to 20.4 min | 3 |
-| loops | .ac | 1.7 to 2.8 min | 3, and 3 more for the planted fault |
-| swing | .dc and .op | 1.4 to 6.3 min | 3 |
+| search | 324 us | 6.0 to 8.2 min (median 6.8) | 33 |
+| convert | 390 us, then an operating point | 14.5 to 15.3 min | 3 |
+| loops | .ac | 1.2 to 2.0 min | 3, and 3 more for the planted fault |
+| swing | .dc and .op | 1.0 to 4.7 min | 3 |
 
-The whole sign-off of hutcal took 3,666 s of the run's 3,698 s. On a machine with 2 cores it would
+The whole sign-off of hutcal took 2,759 s of the run's 2,785 s. On a machine with 2 cores it would
 need about four times as long, more than CI's two hours: the search state's counts would have to reach
 their budgets first.
 
@@ -110,7 +114,8 @@ Two commands cover normal work.
 Other targets: `make layout` draws opamp1 and trim_dac into build/layout/, `make sizing` rewrites the
 gm/ID and delay tables in sizing/tables/, `make loop` prints the loop coefficients and capacitor
 ratios, `make search-offsets` and `make search-trim-codes` run the recorded search sweeps into doc/,
-and `make crossed-corners` runs the short block benches at the crossed corners (doc/crossed_corners.rst).
+and `make crossed-corners` runs the loops, swing and convert benches at the crossed corners
+(doc/crossed_corners.rst).
 `python3 doc/plots.py SEARCH_RUN CONVERT_RUN --run NAME` draws the datasheet's curves from a search and
 a convert run folder; it needs matplotlib, which CI does not use and does not install.
 
@@ -126,4 +131,5 @@ doc/datasheet.rst describes the IP, its pins, operation, blocks and curves; doc/
 review table (D1 to D19); doc/failures.rst keeps each design failure with its cause and fix;
 doc/search_offsets.rst, doc/search_trim_codes.rst and doc/crossed_corners.rst record the review's
 sweeps. The two search sweeps were run before C_int1 became 45 pF a side; C_int1 is disconnected
-during the search and the residual is a DC figure, so they were not run again.
+during the search and the residual is a DC figure, so they were not run again; their deck
+(benches/search_offset.sp) keeps the 200 ns maximum step with which they ran.
