@@ -88,13 +88,12 @@ def transient_deck(header, netlist, vdd):
              "v(xcore.v1p) v(xcore.v1n) i(vsup)")
     switching = " ".join(f"v({node})" for node in SWITCHING_NODES)
     control = ["set xtrtol=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
-               f"save {nodes}", f"save {switching}"]
+               f"save {nodes} {switching}"]
     control += [f"stop when time = {mark}u" for mark in marks]
     control.append(f"tran 50n {t_stop * 1e6:.0f}u 0 200n")
     for mark in marks:
         control += [f'echo "cost mark {mark}"', "rusage tranpoints traniter", "resume"]
-    control += ["show all : w > devices.txt", f"wrdata convert.dat {nodes}",
-                f"wrdata instants.dat {switching}"]
+    control += ["show all : w > devices.txt", f"wrdata convert.dat {nodes} {switching}"]
     text = [
         "HUTCAL conversion: bitstream mean, supply current, first-integrator peak",
         f".include {header}",
@@ -194,7 +193,7 @@ def conversion_figures(table, settle=SETTLE, cycles=CONVERT):
         "idd_ua": -measure.window_mean(time, measure.column(table, "i(vsup)"), start, stop) * 1e6,
         "v1_peak_v": float(np.max(np.abs(v1[inside]))),
         "bits": len(bits),
-        "start": start, "stop": stop, "supply": supply,
+        "convert_instants_per_period": switching_instants(table, start, stop, supply),
     }
 
 
@@ -204,17 +203,11 @@ def switching_instants(table, start, stop, supply, window=INSTANT_WINDOW):
     instants that each open at a crossing and last one window."""
     time = measure.column(table, "time")
     inside = (time >= start) & (time <= stop)
-    time = time[inside]
-    crossings = []
-    for node in SWITCHING_NODES:
-        value = measure.column(table, f"v({node})")[inside]
-        above = value > supply / 2
-        for index in np.flatnonzero(above[1:] != above[:-1]):
-            t0, t1 = time[index], time[index + 1]
-            v0, v1 = value[index], value[index + 1]
-            crossings.append(t0 + (supply / 2 - v0) * (t1 - t0) / (v1 - v0))
+    crossings = np.concatenate([
+        measure.crossing_times(time[inside], measure.column(table, f"v({node})")[inside], supply / 2)
+        for node in SWITCHING_NODES])
     count, opened = 0, -math.inf
-    for moment in sorted(crossings):
+    for moment in np.sort(crossings):
         if moment - opened > window:
             count, opened = count + 1, moment
     return count / ((stop - start) / PERIOD)
@@ -259,9 +252,6 @@ def main(argv=None):
         deck, cost_convert = transient_deck(header, netlist, vdd)
         run_ngspice(folder, "convert.sp", deck)
         figures = conversion_figures(measure.read_table(os.path.join(folder, "convert.dat")))
-        figures["convert_instants_per_period"] = switching_instants(
-            measure.read_table(os.path.join(folder, "instants.dat")),
-            figures.pop("start"), figures.pop("stop"), figures.pop("supply"))
         run_ngspice(folder, "balance.sp", balance_deck(header, netlist, vdd, figures["common_mode_v"]))
         figures.update(expected_mean(measure.read_table(os.path.join(folder, "balance.dat"))))
         figures["mean_error_pct"] = 100 * abs(figures["mean"] - figures["expected_mean"]) / 2

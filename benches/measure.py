@@ -75,6 +75,16 @@ def crossing_time(time, value, level, rising=True, after=0.0):
     raise MeasureError(f"no {direction} through {level:g} after {after:g} s")
 
 
+def crossing_times(time, value, level):
+    """Every time at which value crosses level, either way, interpolated
+    linearly."""
+    above = value > level
+    index = np.flatnonzero(above[1:] != above[:-1])
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
 def window_mean(time, value, start, stop):
     """Time-weighted mean of value between start and stop."""
     if not time[0] <= start < stop <= time[-1]:

@@ -215,6 +215,7 @@ def conversion_table(pattern, v1_peak=0.25, supply_ua=85.0):
         "v(xcore.vgp)": np.full_like(time, 0.41),
         "v(xcore.vgn)": np.full_like(time, 0.39),
         "i(vsup)": np.full_like(time, -supply_ua * 1e-6),
+        **{f"v({node})": np.zeros_like(time) for node in convert.SWITCHING_NODES if node != "bit"},
     }
 
 
@@ -225,6 +226,8 @@ def test_conversion_figures_known_answers():
     assert figures["idd_ua"] == pytest.approx(85.0)
     assert figures["v1_peak_v"] == pytest.approx(0.25, rel=0.01)
     assert figures["bits"] == convert.CONVERT
+    # only the bit switches here, twice in four periods
+    assert figures["convert_instants_per_period"] == pytest.approx(0.5, abs=0.02)
     assert convert.conversion_figures(conversion_table([-1, -1, -1, 1]))["mean"] == pytest.approx(-0.5, abs=5e-3)
 
 
