@@ -39,8 +39,8 @@ states under reset, in the search and in conversion are in the datasheet, sectio
 ## 2 Results
 
 The table gives every row of the specification and the project's own rows, with the value at each
-corner. The figures come from one CI run, `bash .ci/run` on a clean clone of commit e3a4e62 on
-2026-12-20 (21:04 to 21:51 UTC, 8 cores), which took 2,785 s; hutcal ended SIGNOFF OPEN and opamp1
+corner. The figures come from one CI run, `bash .ci/run` on a clean clone of commit 46f9de5 on
+2026-12-20 (21:58 to 22:46 UTC, 8 cores), which took 2,911 s; hutcal ended SIGNOFF OPEN and opamp1
 and trim_dac SIGNOFF PASS (the "CI run" below). "Extracted" means opamp1 and trim_dac from their capacitance-only extraction and
 every other block from its schematic. offset is the range over the ten mismatch samples at each corner;
 every other figure is the nominal run. Every row that is not met is on signoff/pending.
@@ -93,12 +93,12 @@ listed below; a run uses one core.
 
 | Bench | Simulated | Wall time a run | Runs in the sign-off |
 |---|---|---|---|
-| search | 324 us | 6.0 to 8.2 min (median 6.8) | 33 |
-| convert | 390 us, then an operating point | 14.5 to 15.3 min | 3 |
-| loops | .ac | 1.2 to 2.0 min | 3, and 3 more for the planted fault |
-| swing | .dc and .op | 1.0 to 4.7 min | 3 |
+| search | 324 us | 6.5 to 8.4 min (median 7.2) | 33 |
+| convert | 390 us, then an operating point | 15.1 to 15.9 min | 3 |
+| loops | .ac | 1.3 to 2.1 min | 3, and 3 more for the planted fault |
+| swing | .dc and .op | 1.1 to 5.2 min | 3 |
 
-The whole sign-off of hutcal took 2,759 s of the run's 2,785 s. On a machine with 2 cores it would
+The whole sign-off of hutcal took 2,884 s of the run's 2,911 s. On a machine with 2 cores it would
 need about four times as long, more than CI's two hours: the search state's counts would have to reach
 their budgets first.
 
