@@ -9,7 +9,8 @@ CORNERS  := typical slow_cold fast_hot
 
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl layout sim check test loop sizing search-offsets search-trim-codes crossed-corners clean
+.PHONY: all rtl layout sim check test loop sizing search-offsets search-trim-codes crossed-corners \
+        logic flow model-nominal accuracy-sweep clean
 
 all: rtl layout
 
@@ -22,6 +23,14 @@ rtl: build/rtl/search_logic.vvp
 build/rtl/search_logic.vvp: rtl/search_logic.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# self-checking bench and reset test in Icarus
+logic:
+	$(PYTHON) tb/run.py
+
+# the kit's OpenROAD flow, slow and fast corners
+flow:
+	bash flow/run.sh
 
 # ============================================================================
 # Layout
@@ -59,6 +68,16 @@ search-trim-codes: rtl layout
 crossed-corners: rtl layout
 	$(SIGNOFF) sim benches/crossed.toml loops swing convert --samples 0 -j 6 --out build/crossed \
 	  --corner slow_hot_low,fast_hot_low,fast_cold_high,slow_cold_fastpassive,fast_hot_slowpassive,slow_hot_high
+
+# fixed polynomial and trim target from the nominal part at typical; the
+# file is generated, and is committed with this target
+model-nominal: rtl layout
+	HUTCAL_WRITE_NOMINAL=$(CURDIR)/model/nominal.py \
+	  $(SIGNOFF) sim signoff/hutcal.toml model --corner typical --samples 0 --out build/model_nominal
+
+# the model over the resistor spread corners and the trim residual
+accuracy-sweep: model-nominal
+	$(PYTHON) model/accuracy_sweep.py --out doc/accuracy_sweep.rst
 
 # ============================================================================
 # Checks

@@ -7,8 +7,8 @@
 * ============================================================================
 * Bias
 * ============================================================================
-XMB1   ib       ib       vss      vss    sg13_lv_nmos  w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u              ; 1 uA in, W/L=1/8 keeps ib above 0.3 V
-XMB2   pb       ib       vss      vss    sg13_lv_nmos  w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u              ; 1:1
+XMB1   ib       ib       vss      vss    sg13_lv_nmos  w=2u l=16u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u             ; 1 uA in, W/L=1/8 keeps ib above 0.3 V, L as the sinks
+XMB2   pb       ib       vss      vss    sg13_lv_nmos  w=2u l=16u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u             ; 1:1
 XMB3   pb       pb       vdd      vdd    sg13_lv_pmos  w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u              ; PMOS reference, 1 uA
 XMB4   cn       pb       vdd      vdd    sg13_lv_pmos  w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u              ; 1 uA into the cascode bias
 XMB5   cn       cn       vss      vss    sg13_lv_nmos  w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u           ; W/L=1/20, sets the sinks near 0.25 V
@@ -23,10 +23,10 @@ XMB5   cn       cn       vss      vss    sg13_lv_nmos  w=0.5u l=10u ng=1 ad=0.17
 XMT    tail     pb       vdd      vdd    sg13_lv_pmos  w=20u l=2u ng=10 ad=3.8p as=4.4p pd=23.8u ps=28.4u              ; 10 uA, Vds >= 0.25 V at slow_cold
 XRSP   tail     trimp    vss             rppd w=1u l=8.43u b=0                                                         ; 2.25 kohm, trim step 2*Iu*R
 XRSN   tail     trimn    vss             rppd w=1u l=8.43u b=0                                                         ; 2.25 kohm
-XM1P   fp       inp      trimp    trimp  sg13_lv_pmos  w=48u l=2u ng=8 ad=9.12p as=10.9p pd=51u ps=63.6u               ; 96 um2 for flicker, gm/ID 21
-XM1N   fn       inn      trimn    trimn  sg13_lv_pmos  w=48u l=2u ng=8 ad=9.12p as=10.9p pd=51u ps=63.6u               ; own well tied to source
-XM2P   fp       ib       vss      vss    sg13_lv_nmos  w=6u l=8u ng=6 ad=1.14p as=1.44p pd=8.28u ps=10.9u              ; 5.9 uA, L=8u, low gm/ID for noise
-XM2N   fn       ib       vss      vss    sg13_lv_nmos  w=6u l=8u ng=6 ad=1.14p as=1.44p pd=8.28u ps=10.9u
+XM1P   fp       inp      trimp    trimp  sg13_lv_pmos  w=48u l=3u ng=8 ad=9.12p as=10.9p pd=51u ps=63.6u               ; 144 um2 for flicker, gm/ID 21
+XM1N   fn       inn      trimn    trimn  sg13_lv_pmos  w=48u l=3u ng=8 ad=9.12p as=10.9p pd=51u ps=63.6u               ; own well tied to source
+XM2P   fp       ib       vss      vss    sg13_lv_nmos  w=12u l=16u ng=6 ad=2.28p as=2.88p pd=14.3u ps=18.9u            ; 5.9 uA, L=16u: flicker current falls as 1/L^2
+XM2N   fn       ib       vss      vss    sg13_lv_nmos  w=12u l=16u ng=6 ad=2.28p as=2.88p pd=14.3u ps=18.9u
 XM3P   d1p      cn       fp       vss    sg13_lv_nmos  w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u              ; folding cascode, 1.7 uA
 XM3N   d1n      cn       fn       vss    sg13_lv_nmos  w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
 XM4P   d1p      pb       vdd      vdd    sg13_lv_pmos  w=8u l=8u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.4u              ; 1 uA, L=8u for output resistance
@@ -43,7 +43,7 @@ XCS1   outp     cms                      cap_cmim w=14u l=14u                   
 XCS2   outn     cms                      cap_cmim w=14u l=14u
 XRD1   vdd      ref      vss             rhigh w=0.5u l=1352u b=0                                                      ; VDD/2 reference, 0.15 uA
 XRD2   ref      vss      vss             rhigh w=0.5u l=1352u b=0
-XMC0   ct       ib       vss      vss    sg13_lv_nmos  w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u              ; 1 uA
+XMC0   ct       ib       vss      vss    sg13_lv_nmos  w=2u l=16u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u             ; 1 uA
 XMC1   cp       cms      ct       vss    sg13_lv_nmos  w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMC2   cq       ref      ct       vss    sg13_lv_nmos  w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMC3   cp       cp       vdd      vdd    sg13_lv_pmos  w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u

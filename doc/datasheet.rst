@@ -187,7 +187,7 @@ are listed below with their PSP 103 instances in the whole-circuit deck.
      - SEARCH and SHORT input gates, wire loads
      - 8
 
-The layouts of the two drawn blocks are shown below (opamp1 124.6 by 171.6 um, trim_dac 317.9 by
+The layouts of the two drawn blocks are shown below (opamp1 235.6 by 172.6 um, trim_dac 317.9 by
 125.3 um).
 
 .. image:: opamp1_layout.png
@@ -236,3 +236,121 @@ CI run's typical search and convert runs.
 
 .. image:: convert_typical.png
    :width: 80 %
+
+6 Accuracy and resolution
+-------------------------
+
+6.1 Sensor model
+~~~~~~~~~~~~~~~~
+
+The accuracy and resolution rows come from the sensor model (model/sensor.py), which takes every
+parameter from block simulations that the model bench (benches/model.py) runs at the corner and
+mismatch sample being judged, with opamp1 and trim_dac extracted and the bridge, FIR-DAC and bias
+from their schematics. Three decks run for each part (model/blocks.py):
+
+- The trim deck holds the bridge at each of the 16 trim codes, and one FIR-DAC all ones and one all
+  zeros, at VDD/3 and 25 C. The code whose mean lies nearest the nominal part's mean is chosen, as
+  the production test would choose it.
+- The sensor deck makes the search at 25 C in the real search set-up, with the taps shorted, the
+  inputs on the Kelvin tie and the half-step source on, and decides each bit by the logic's rule from
+  the sign of the opamp's DC output. With the found code held it then sweeps the conversion set-up
+  from -40 to 125 C in steps of 5 C. A servo holds the opamp's output near zero, so the virtual
+  grounds sit at the opamp's own balance, and the currents of the bridge, the FIR-DAC and the
+  leakage into the integrator are read at those voltages. The switches' resistance and its TC and
+  the junction leakage are in these currents, because the cells are transistors. The open-loop gain
+  and the MIM capacitance are read at the corner's temperature.
+- The noise deck refers the noise of the conversion set-up to a differential test current at the
+  virtual grounds, from 1 Hz to 500 kHz (.noise, without KLU).
+
+In conversion the loop balances the current into each virtual ground, so the share s of ones obeys
+I_bridge - I_leak + s I_ones + (1 - s) I_zeros + G V1 / A0 = 0, and the loop input is u = 2 s - 1.
+The discrete-time loop of model/loop.py, with the part's first-stage gain a1 and the leak that the
+opamp's finite gain gives (T G / (A0 C_int1)), converts u over 10,000 bits with a sinc-squared
+filter. The nominal runs use the corner's sheet resistances. Each mismatch sample draws the rsil,
+rhigh and rppd sheets on their own from the kit's one-sigma spread (4.67, 8.33 and 3.3 %), held
+inside three sigma, because the kit's corners move them together.
+
+Temperature is read in two steps (design review, D6). The part's bitstream mean is mapped onto the
+nominal part's mean by a least-squares first-order fit over the 34 temperatures, and the fixed
+fourth-order polynomial of the nominal part gives temperature. The polynomial and the trim target are
+in model/nominal.py, which ``make model-nominal`` writes from the typical corner with the centre trim
+code. The fit over the whole range is the best that a two-point calibration can approach.
+
+6.2 Accuracy
+~~~~~~~~~~~~
+
+The worst temperature error over -40 to 125 C after the fit is listed below for each corner, from
+«the CI run», with the search made at 25 C.
+
+«ACCURACY TABLE»
+
+The curves below are the model's bitstream mean and its error after the fit at each corner, the
+nominal part in bold and the ten samples thin. Both come from ``doc/plots.py`` on «the CI run»'s
+model runs.
+
+.. image:: mean_vs_temperature.png
+   :width: 70 %
+
+.. image:: error_vs_temperature.png
+   :width: 70 %
+
+``make accuracy-sweep`` runs the model at typical over the three-sigma corners of the sheet spread
+(rsil +-14 %, rhigh +-25 %, rppd +-10 %) and over a trim residual of +-2.7 % at the centre code.
+doc/accuracy_sweep.rst holds its table. «ACCURACY SWEEP SUMMARY»
+
+6.3 Resolution
+~~~~~~~~~~~~~~
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the noise of the
+clocked circuit is an estimate: the .noise spectrum of the conversion set-up at its DC operating
+point drives the discrete-time loop as an input current, from a fixed seed. The resolution is the rms
+of consecutive 10 ms sinc-squared conversions, each 1 s record taken about its own mean, pooled over
+eight records. It is listed below at each corner, from «the CI run».
+
+«RESOLUTION TABLE»
+
+At typical, in the 1 to 10 Hz band, opamp1's input pair gives 50 % of the noise power, its
+common-mode injectors 32 %, its folding sinks 12 % and its loads 4 %, while the bridge and FIR-DAC
+resistors give about 2 % (run build/model_n3 of 2026-12-21). The curve below gives the resolution
+against the conversion time at typical, from the same model run as the tables. Below about 5 ms the
+flicker noise no longer dominates and the resolution improves more slowly than the square root of
+the time.
+
+.. image:: resolution_vs_time.png
+   :width: 60 %
+
+6.4 Agreement with the transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The agreement bench (benches/agreement.py) runs the convert set-up on transistors at the centre trim
+code and then the model at the same corner, temperature and code, with the model's search made at
+that temperature. The table gives the two bitstream means, the transistor mean over 64 cycles and the
+model's over a 10 ms conversion, from «the CI run».
+
+«AGREEMENT TABLE»
+
+7 Search logic
+--------------
+
+7.1 Testbench and reset test
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+tb/search_logic_tb.sv runs the RTL in Icarus against a reference model of the search. A comparator
+stand-in reads the sign of the planted offset less the trim, with the half step while SEARCH is high,
+and decides at random within 2 uV of zero from a fixed seed. The cases are one offset for every
+code, offsets beyond the +-4 mV range on both sides (the code must saturate at 0 or 127), offsets on
+the decision thresholds, where either neighbouring code is accepted, random offsets, RST_N asserted
+in the middle of a search and in conversion, and the cycle count to READY, which must be exactly 240
+edges after the release. SEARCH, SHORT, SAMPLE, READY and CODE are checked at every edge.
+tb/reset_tb.sv checks every output for X and Z before the first CLK edge and after RST_N is asserted
+at 400 instants, on and between clock edges. Both print their counts, and ``make logic`` runs them.
+
+7.2 Flow
+~~~~~~~~
+
+flow/run.sh runs the kit's stock OpenROAD flow on search_logic with the slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C) Liberty corners, a hold margin of 0.1 ns and a 5 % derate (early 0.95, late 1.05 on
+cells and nets), then times the routed design at each corner on its own with the route's parasitics.
+The results are listed below, from «the CI run».
+
+«FLOW TABLE»

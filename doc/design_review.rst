@@ -65,7 +65,8 @@ The table gives each finding, its failing case, severity, fix and the test or ru
      - blocks temperature_error
      - 16 geometric codes of about 5.4 % centred on k = 0.66 to 1.45. The per-part first-order fit
        maps the bitstream mean onto the nominal mean before the fixed polynomial.
-     - temperature_error row (the model is not built yet, see signoff/pending)
+     - temperature_error row at three corners with ten samples each (model bench); ``make
+       accuracy-sweep``, recorded in doc/accuracy_sweep.rst
    * - D7
      - The CPU time of the whole sign-off run exceeds the 30-minute aim.
      - margin
@@ -226,6 +227,15 @@ sign, and found them sound. Two faults were shown.
        0.36 V (doc/failures.rst, item 22).
      - v1_peak row at every corner on the convert bench; model/loop.py prints the peak with the
        fast_hot gains
+   * - D20
+     - The sensor model's .noise breakdown put the first opamp's flicker noise at about twice the
+       plan's 2.5 mK: 5.20 mK of resolution at typical and 5.21 mK at fast_hot against 5 mK, with the
+       folding sinks and the common-mode injectors giving 44 % of the noise power beside the pair.
+     - blocks resolution
+     - The folding sinks and their bias mirrors at 16 um, with equal finger widths so the mirror
+       ratio holds, and the input pair at 3 um. 4.36 to 4.46 mK over the corners
+       (doc/failures.rst, item 26).
+     - resolution row at every corner (model bench); the planted fault of a short input pair
 
 5 Status
 --------
@@ -236,8 +246,11 @@ steps at most 100 ns (doc/failures.rst, item 23); the offset row is met at every
 finds its code in 239.5 cycles at every corner, and the planted offsets of ``make search-offsets``
 come back within half a step (doc/search_offsets.rst). The trim codes 0 and 15 find the same code at
 fast_hot (doc/search_trim_codes.rst). With D19's fix the first integrator's peak is inside its row at
-every corner. D6 waits for the sensor model. D17 stands as a margin item. D18's cost rows stand on
-signoff/pending: the convert bench now counts its switching instants, 18.1 to 32.9 a period against
-12, and the analysis of doc/failures.rst, item 24, puts the budget beyond this clocking. The sign-off
-fits CI's two hours because the whole-circuit decks use KLU, which removed the matrix factorisation's
-45 % of the CPU (doc/failures.rst, item 21).
+every corner. The sensor model now carries D6: the temperature_error row runs at three corners with
+ten samples each, and ``make accuracy-sweep`` records the spread corners and the trim residual in
+doc/accuracy_sweep.rst. D20, found by the model, was fixed in opamp1 before the resolution row was
+met. D17 stands as a margin item. D18's cost rows stand on signoff/pending: the convert bench counts
+its switching instants, 18.1 to 32.9 a period against 12, and the analysis of doc/failures.rst,
+item 24, puts the budget beyond this clocking. The sign-off fits CI's two hours because the
+whole-circuit decks use KLU, which removed the matrix factorisation's 45 % of the CPU
+(doc/failures.rst, item 21).

@@ -309,3 +309,52 @@ stage's step by about 9 % (item 22), and at slow and cold opamp2's output common
 weight of V2 in the comparator's sum to 0.6 to 0.8 (design review D17), which the loop model shows
 raising the peak. The mean error there is 0.25 % FS and the peak is inside the 0.68 V of room. Fix,
 not made yet: D17's linear common-mode sense in opamp2. The case is listed on signoff/pending.
+
+26 Resolution above 5 mK from the first opamp's flicker noise
+-------------------------------------------------------------
+
+The first runs of the sensor model (benches/model.py, nominal runs of 2026-12-21 in build/model_nom
+and build/model_corners) gave a resolution of 5.20 mK at typical, 4.84 mK at slow_cold and 5.21 mK at
+fast_hot against the specification's 5 mK. The noise of the conversion set-up, referred to the
+virtual grounds, was all but entirely opamp1's flicker noise: in the 1 to 10 Hz band the input pair
+gave 54 % of the power, the folding sinks XM2P and XM2N 27 %, the common-mode injectors XMIP and
+XMIN 17 % and the rest of the opamp 2 %, while the bridge and FIR-DAC resistors gave about 2 %. The
+plan's noise budget allowed 2.5 mK for the opamp's flicker noise, about half of what it gave.
+
+- The sinks were lengthened to 16 um (12 um wide in two fingers of 6 um) and the injectors to 8 um
+  (32 um wide), each against an unchanged reference. The first stage lost its balance: the sinks'
+  current rose against their 1 um wide, 8 um long reference, the folded branch starved, and the long
+  injectors slowed the common-mode loop. The extracted opamp had a systematic offset of 16 mV and
+  54 dB of gain in the conversion set-up, the loop bench found no phase margin at typical, and
+  phase_margin_cm1 fell to 33 degrees at fast_hot (run build/ls_new of 2026-12-21).
+- Fix: the sinks and every device that mirrors the same bias (XMB1, XMB2, XMC0) were made 16 um
+  long with fingers of the same 2 um width, so the ratio of 6 is kept by construction, and the
+  injectors were left at 2 um. The input pair was lengthened from 2 to 3 um (144 um2 a side). In the
+  1 to 10 Hz band the pair now gives 50 % of the noise power, the injectors 32 %, the sinks 12 % and
+  the loads 4 %. opamp1 grew from 124.6 by 171.6 um to 235.6 by 172.6 um and passed its own
+  sign-off; the first-integrator phase margin is 72.8 to 76.8 degrees and the tail keeps 0.239 V at
+  slow_cold (runs build/ls_new2 and build/model_n3 of 2026-12-21). The resolution became 4.46, 4.36
+  and 4.43 mK at typical, slow_cold and fast_hot. The injectors are the next term to shorten, which
+  needs the common-mode loop to be compensated again.
+
+27 The FIR-DAC's state in the model's DC runs
+---------------------------------------------
+
+The model holds one FIR-DAC all ones and one all zeros through DC sweeps. Node sets on the master
+latches were ignored: the operating point needed gmin stepping, which starts again without them, and
+both copies came out with three taps one way and one the other, which then changed during the
+temperature sweep. Fix: each master node has 1 kohm to the rail that it must sit at. Once there, the
+resistor carries no current, so it does not load the latch, and it removes the other stable state.
+The trim deck now reads +6.4 uA and -6.4 uA a side for the two copies at typical, as the units'
+VDD/(3r) predicts.
+
+28 The convert bench's balance run at typical and 125 C
+-------------------------------------------------------
+
+The agreement bench first ran the convert bench's two runs at typical and 125 C, a point that the
+convert bench itself never meets. The whole-circuit transient ran to its end, but the second run,
+the bridge and FIR-DAC alone clocked into all ones and all zeros, stopped with a time step too small
+on the first flip-flop's master node at the first phase-1 edge (run build/agree_try of 2026-12-21).
+The agreement bench does not need that run, because the model stands in its place, so it was taken
+out of the agreement bench. The convert bench keeps it at its three corners, where it ran to its end
+in every CI run. Its cause at this point was not traced further.

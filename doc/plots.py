@@ -1,14 +1,17 @@
 # ----------------------------------------------------------------------------
 # plots.py    the datasheet's curves from one search run and one convert run
 # ----------------------------------------------------------------------------
-"""Draw doc/search_typical.png and doc/convert_typical.png.
+"""Draw doc/search_typical.png and doc/convert_typical.png, and with
+--model the model's curves doc/mean_vs_temperature.png,
+doc/error_vs_temperature.png and doc/resolution_vs_time.png.
 
-Usage: python3 doc/plots.py SEARCH_DIR CONVERT_DIR [--run NAME]
+Usage: python3 doc/plots.py SEARCH_DIR CONVERT_DIR [--model MODEL_DIR] [--run NAME]
 
 SEARCH_DIR holds search.dat of a search bench run and CONVERT_DIR convert.dat
 of a convert bench run (the run folders that signoff leaves under
-build/signoff/hutcal/spec/). The PNGs are generated files: this script makes
-them, and each names its run in its title.
+build/signoff/hutcal/spec/). MODEL_DIR is the model bench's folder there,
+with one folder a corner and sample. The PNGs are generated files: this
+script makes them, and each names its run in its title.
 """
 
 import argparse
@@ -22,6 +25,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(os.path.dirname(HERE), "model"))
+CORNER_COLOURS = {"typical": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
+CONVERSION_MS = (1, 2, 5, 10, 20, 50)
 
 
 def read(path):
@@ -81,12 +87,99 @@ def convert_plot(table, run, out):
     fig.savefig(out, dpi=80)
 
 
+# ============================================================================
+# Model curves
+# ============================================================================
+
+def model_runs(folder):
+    """(corner, sample, curve table) of every run folder with a curve."""
+    runs = []
+    for name in sorted(os.listdir(folder)):
+        path = os.path.join(folder, name, "curve.dat")
+        if not os.path.exists(path):
+            continue
+        corner, _, sample = name.partition("_sample_")
+        runs.append((corner, sample, read(path)))
+    if not runs:
+        raise SystemExit(f"{folder}: no model runs with a curve.dat")
+    return runs
+
+
+def printed(folder, name):
+    with open(os.path.join(folder, "command.log")) as handle:
+        for line in handle:
+            key, _, value = line.partition(" = ")
+            if key.strip() == name:
+                return float(value)
+    raise SystemExit(f"{folder}/command.log: no {name}")
+
+
+def mean_plot(runs, run, out):
+    fig, axis = plt.subplots(figsize=(6, 3.6))
+    for corner, sample, table in runs:
+        axis.plot(table["temp"], table["mean"], lw=0.6 if sample else 1.5, color=CORNER_COLOURS.get(corner),
+                  label=None if sample else corner)
+    axis.set_xlabel("temperature (C)")
+    axis.set_ylabel("bitstream mean")
+    axis.legend(fontsize=8)
+    axis.set_title(f"Bitstream mean, model, nominal (bold) and 10 samples a corner, {run}", fontsize=8)
+    fig.tight_layout()
+    fig.savefig(out, dpi=80)
+
+
+def error_plot(runs, run, out):
+    fig, axis = plt.subplots(figsize=(6, 3.6))
+    for corner, sample, table in runs:
+        axis.plot(table["temp"], table["error_c"], lw=0.6 if sample else 1.5, color=CORNER_COLOURS.get(corner),
+                  label=None if sample else corner)
+    for limit in (-0.3, 0.3):
+        axis.axhline(limit, ls="--", lw=0.6, color="gray")
+    axis.set_xlabel("temperature (C)")
+    axis.set_ylabel("error after the fit (C)")
+    axis.legend(fontsize=8)
+    axis.set_title(f"Temperature error, model, first-order fit and fixed polynomial, {run}", fontsize=8)
+    fig.tight_layout()
+    fig.savefig(out, dpi=80)
+
+
+def resolution_plot(folder, run, out):
+    import sensor
+
+    curve, noise = read(os.path.join(folder, "curve.dat")), read(os.path.join(folder, "noise.dat"))
+    temperature = 25.0
+    sensitivity = float(np.interp(temperature, curve["temp"], np.gradient(curve["mean"], curve["temp"])))
+    u = float(np.interp(temperature, curve["temp"], curve["u"]))
+    a1, leak = printed(folder, "a1"), printed(folder, "leak_ppm") * 1e-6
+    span = -printed(folder, "span_ua") * 1e-6
+    frequency, density = list(noise.values())[0], noise["inoise_spectrum"]
+    values = [sensor.resolution(u, sensitivity, a1, leak, frequency, density, span, records=4,
+                                bits=int(milliseconds * 1000)) * 1e3 for milliseconds in CONVERSION_MS]
+    fig, axis = plt.subplots(figsize=(6, 3.6))
+    axis.loglog(CONVERSION_MS, values, "o-")
+    axis.axhline(5, ls="--", lw=0.6, color="gray")
+    axis.axhline(1, ls=":", lw=0.6, color="gray")
+    axis.set_xlabel("conversion time (ms)")
+    axis.set_ylabel("resolution (mK rms)")
+    axis.set_title(f"Resolution at typical, model with noise from .noise (an estimate), {run}", fontsize=8)
+    fig.tight_layout()
+    fig.savefig(out, dpi=80)
+    return dict(zip(CONVERSION_MS, values))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("search_dir")
     parser.add_argument("convert_dir")
+    parser.add_argument("--model", metavar="MODEL_DIR")
     parser.add_argument("--run", default="the named run")
     args = parser.parse_args(argv)
+    if args.model:
+        runs = model_runs(args.model)
+        mean_plot(runs, args.run, os.path.join(HERE, "mean_vs_temperature.png"))
+        error_plot(runs, args.run, os.path.join(HERE, "error_vs_temperature.png"))
+        for milliseconds, value in resolution_plot(os.path.join(args.model, "typical"), args.run,
+                                                   os.path.join(HERE, "resolution_vs_time.png")).items():
+            print(f"resolution at {milliseconds} ms: {value:.2f} mK")
     search_plot(read(os.path.join(args.search_dir, "search.dat")), args.run,
                 os.path.join(HERE, "search_typical.png"))
     convert_plot(read(os.path.join(args.convert_dir, "convert.dat")), args.run,

@@ -605,7 +605,7 @@ def assemble(kit, library, rows, trunks, ports):
 def floorplan():
     sinks = Row("sinks", [
         Group("nmos", "vss", [
-            Transistors("XM2P XM2N", "nmos", 1, 8,
+            Transistors("XM2P XM2N", "nmos", 2, 16,
                         "vss vss fp vss fn vss fn vss fp vss fp vss fn vss vss",
                         "vss ib ib ib ib ib ib ib ib ib ib ib ib vss"),
         ]),
@@ -617,8 +617,8 @@ def floorplan():
             Transistors("XM8P", "nmos", 0.3, 2, "d1p gnp", "vbn"),
             Transistors("XM3P", "nmos", 8, 2, "fp d1p", "cn"),
             Transistors("XMB5", "nmos", 0.5, 10, "vss cn", "cn"),
-            Transistors("XMB1 XMB2", "nmos", 1, 8, "ib vss pb", "ib ib"),
-            Transistors("XMC0", "nmos", 1, 8, "vss ct", "ib"),
+            Transistors("XMB1 XMB2", "nmos", 2, 16, "ib vss pb", "ib ib"),
+            Transistors("XMC0", "nmos", 2, 16, "vss ct", "ib"),
             Transistors("XMC1 XMC2", "nmos", 2, 1, "cp ct cq", "cms ref"),
             Transistors("XM3N", "nmos", 8, 2, "d1n fn", "cn"),
             Transistors("XM8N", "nmos", 0.3, 2, "gnn d1n", "vbn"),
@@ -670,10 +670,10 @@ def floorplan():
     # input pair in common centroid, A B B A, each quarter in its own well
     pair = Row("pair", [
         Group(None, None, [Resistor("XRSP", "rppd", 1, 8.43, "tail trimp")]),
-        Group("pmos", "trimp", [Transistors("XM1P", "pmos", 6, 2, "trimp trimp fp trimp fp trimp trimp", "trimp inp inp inp inp trimp")]),
-        Group("pmos", "trimn", [Transistors("XM1N", "pmos", 6, 2, "trimn trimn fn trimn fn trimn trimn", "trimn inn inn inn inn trimn")]),
-        Group("pmos", "trimn", [Transistors("XM1N", "pmos", 6, 2, "trimn trimn fn trimn fn trimn trimn", "trimn inn inn inn inn trimn")]),
-        Group("pmos", "trimp", [Transistors("XM1P", "pmos", 6, 2, "trimp trimp fp trimp fp trimp trimp", "trimp inp inp inp inp trimp")]),
+        Group("pmos", "trimp", [Transistors("XM1P", "pmos", 6, 3, "trimp trimp fp trimp fp trimp trimp", "trimp inp inp inp inp trimp")]),
+        Group("pmos", "trimn", [Transistors("XM1N", "pmos", 6, 3, "trimn trimn fn trimn fn trimn trimn", "trimn inn inn inn inn trimn")]),
+        Group("pmos", "trimn", [Transistors("XM1N", "pmos", 6, 3, "trimn trimn fn trimn fn trimn trimn", "trimn inn inn inn inn trimn")]),
+        Group("pmos", "trimp", [Transistors("XM1P", "pmos", 6, 3, "trimp trimp fp trimp fp trimp trimp", "trimp inp inp inp inp trimp")]),
         Group(None, None, [Resistor("XRSN", "rppd", 1, 8.43, "trimn tail")]),
     ], gap=3.2)
 

@@ -49,8 +49,11 @@ def full_scale_current(vdd, r_unit=R_UNIT):
 # Loop
 # ============================================================================
 
-def simulate(u, cycles, a1=A1, a2=A2, k1=K1, k2=K2, c=C_COMP):
-    """Bitstream (+-1) and both integrator states for a constant input u."""
+def simulate(u, cycles, a1=A1, a2=A2, k1=K1, k2=K2, c=C_COMP, leak=0.0):
+    """Bitstream (+-1) and both integrator states for the input u, a constant
+    or one value a cycle. leak is the first integrator's loss a cycle from
+    the opamp's finite gain."""
+    inputs = np.broadcast_to(np.asarray(u, dtype=float), (cycles,)).tolist()
     bits = np.zeros(cycles)
     x1_trace = np.zeros(cycles)
     x2_trace = np.zeros(cycles)
@@ -62,7 +65,7 @@ def simulate(u, cycles, a1=A1, a2=A2, k1=K1, k2=K2, c=C_COMP):
         taps = [y] + taps[:-1]
         fir_new = sum(taps) / TAPS
         integral2 += a2 * x1
-        x1 += a1 * (u - 0.5 * (fir_old + fir_new))
+        x1 += a1 * (inputs[k] - 0.5 * (fir_old + fir_new)) - leak * x1
         x2 = integral2 - c * (3 * taps[0] + 2 * taps[1] + taps[2]) / 4
         bits[k], x1_trace[k], x2_trace[k] = y, x1, x2
     return bits, x1_trace, x2_trace

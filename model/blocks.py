@@ -1,0 +1,377 @@
+# ----------------------------------------------------------------------------
+# blocks.py    block simulations that feed the sensor model
+# ----------------------------------------------------------------------------
+"""Decks for the bridge, FIR-DAC, integrator1 and bias at one corner and
+sample, and readers for what they write. Every deck includes the header and
+the cell netlist that signoff hands the bench, so its devices are the ones
+being judged."""
+
+import os
+import re
+import subprocess
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+TEMPERATURES = np.arange(-40.0, 125.1, 5.0)
+SEARCH_TEMP  = 25.0
+CODE_BITS    = 7
+TRIM_CODES   = 16
+G_SERVO      = 200e-6
+CM_STEP      = 0.02       # virtual-ground step for the node conductance
+NOISE_BAND   = (1.0, 5e5)
+NOISE_POINTS = 5          # a decade
+
+# sheet resistance of the kit's resistors, and its one-sigma spread from the
+# kit's statistical models (one third of the corner range)
+SHEET = {
+    "rsil":  {"typical": 7.0,  "sigma": 0.0467},
+    "rhigh": {"typical": 1360, "sigma": 0.0833},
+    "rppd":  {"typical": 260,  "sigma": 0.033},
+}
+
+
+class SimulationError(Exception):
+    pass
+
+
+# ============================================================================
+# Deck pieces
+# ============================================================================
+
+def include(path):
+    """A project file with its project includes inlined."""
+    lines = []
+    with open(os.path.join(ROOT, path)) as handle:
+        for line in handle:
+            match = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
+            if match and not os.path.isabs(match.group(1)):
+                lines.append(include(match.group(1)))
+            else:
+                lines.append(line)
+    return "".join(lines)
+
+
+def sheet_lines(sheets):
+    """Sheet resistances that replace the corner's own, for one part."""
+    if not sheets:
+        return ""
+    return "\n".join(f".param rsh_{name} = {value:.6g}" for name, value in sheets.items())
+
+
+def trim_sources(vdd, code):
+    return "\n".join(f"Vtrim{bit}  trim{bit} 0  {vdd * ((code >> bit) & 1)}" for bit in range(4))
+
+
+def dac_state(instance, ones, vdd):
+    """Hold a FIR-DAC all ones or all zeros. With ph1 high every master
+    latch holds and drives its tap through the open slave. Node sets do not
+    survive ngspice's gmin stepping, so each master node gets 1 kohm to the
+    rail that it sits at, which carries no current once it is there."""
+    rail = "vdd" if ones else "0"
+    return "\n".join(f"Rset{tap}{instance}  {instance}.m{tap}a  {rail}  1k" for tap in range(1, 5))
+
+
+# ============================================================================
+# Trim deck
+# ============================================================================
+
+def trim_deck(header, netlist, vdd, sheets):
+    """Bridge at every trim code and the FIR-DAC all ones and all zeros, held
+    at VDD/3 at the production test's 25 C."""
+    steps = []
+    for upper in range(4):
+        steps += [f"alter vtrim2 dc = {vdd * (upper & 1)}", f"alter vtrim3 dc = {vdd * (upper >> 1)}",
+                  f"dc vtrim0 0 {vdd} {vdd} vtrim1 0 {vdd} {vdd}",
+                  f"wrdata trim{upper}.dat i(vbrp) i(vbrn) i(vonep) i(vonen) i(vzerop) i(vzeron)"]
+    # conductance of each virtual ground, at the centre code
+    steps += [f"alter vtrim{bit} dc = {vdd * ((8 >> bit) & 1)}" for bit in range(4)]
+    steps += [f"dc vcm {vdd / 3 - CM_STEP / 2:.6g} {vdd / 3 + CM_STEP / 2:.6g} {CM_STEP:g}",
+              "wrdata conductance.dat i(vbrp) i(vbrn) i(vonep) i(vonen) i(vzerop) i(vzeron)"]
+    return f"""HUTCAL model: bridge at each trim code and the FIR-DAC span
+.include {header}
+.include {netlist}
+{sheet_lines(sheets)}
+.temp {SEARCH_TEMP}
+
+Vdd     vdd    0  {vdd}
+Vcm     cm     0  {vdd / 3:.6g}
+Vsearch search 0  0
+Vph1    ph1    0  {vdd}
+Vph1b   ph1b   0  0
+Vbit    bit    0  0
+{trim_sources(vdd, 0)}
+
+Xbridge vdd 0 trim0 trim1 trim2 trim3 search brp brn  bridge
+Vbrp    brp    cm  0
+Vbrn    brn    cm  0
+Xone    vdd 0 ph1 ph1b bit search onep onen a1p a1n a2p a2n a3p a3n  fir_dac
+Vonep   onep   cm  0
+Vonen   onen   cm  0
+Xzero   vdd 0 ph1 ph1b bit search zerop zeron b1p b1n b2p b2n b3p b3n  fir_dac
+Vzerop  zerop  cm  0
+Vzeron  zeron  cm  0
+{dac_state("xone", True, vdd)}
+{dac_state("xzero", False, vdd)}
+
+.options klu rshunt=1e12
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+{chr(10).join(steps)}
+.endc
+.end
+"""
+
+
+def read_trim(folder):
+    """Differential currents into the virtual grounds at each trim code:
+    bridge, FIR-DAC all ones and all zeros, in A. Each table holds four
+    codes, trim0 inner."""
+    result = {}
+    for upper in range(4):
+        table = read_columns(os.path.join(folder, f"trim{upper}.dat"))
+        try:
+            currents = {name: table[f"i({name})"] for name in
+                        ("vbrp", "vbrn", "vonep", "vonen", "vzerop", "vzeron")}
+        except KeyError as error:
+            raise SimulationError(f"trim deck: no current {error}") from None
+        if len(currents["vbrp"]) != 4:
+            raise SimulationError(f"trim deck: {len(currents['vbrp'])} codes in table {upper}")
+        for lower in range(4):
+            result[4 * upper + lower] = {
+                "bridge": currents["vbrp"][lower] - currents["vbrn"][lower],
+                "ones": currents["vonep"][lower] - currents["vonen"][lower],
+                "zeros": currents["vzerop"][lower] - currents["vzeron"][lower],
+            }
+    table = read_columns(os.path.join(folder, "conductance.dat"))
+    if len(table["i(vbrp)"]) != 2:
+        raise SimulationError("trim deck: no conductance step")
+    # both taps of the DAC counted half ones, half zeros, as in conversion
+    per_side = []
+    for side in ("p", "n"):
+        current = table[f"i(vbr{side})"] + (table[f"i(vone{side})"] + table[f"i(vzero{side})"]) / 2
+        per_side.append(-(current[1] - current[0]) / CM_STEP)
+    result["conductance"] = float(np.mean(per_side))
+    return result
+
+
+# ============================================================================
+# Sensor deck
+# ============================================================================
+
+def core_lines(vdd, sheets, trim_code, code=None):
+    """Bias, first integrator, bridge and FIR-DAC on the virtual grounds,
+    and a second FIR-DAC held all ones at copies of their voltages. The
+    mode pins start in the search, with the trial code 1000000, unless a
+    found code is given."""
+    codes = (1 << (CODE_BITS - 1)) if code is None else code
+    search = vdd if code is None else 0
+    code_sources = "\n".join(f"Vcode{bit}  code{bit} 0  {vdd * ((codes >> bit) & 1)}"
+                              for bit in range(CODE_BITS))
+    return f"""{sheet_lines(sheets)}
+{include("circuits/integrator1.spice")}
+
+* supplies, bias input and mode pins
+Vdd     vdd    0  {vdd}
+Ibias   vdd    ibias  1u
+Vsearch search 0  {search}
+Vshort  short  0  0
+Vph1    ph1    0  {vdd}
+Vph1b   ph1b   0  0
+Vbit    bit    0  0
+{trim_sources(vdd, trim_code)}
+{code_sources}
+
+Xbias   vdd 0 ibias ib_op1 ib_trim ib_op2 ib_cmp  bias
+Xint1   vdd 0 ib_op1 ib_trim opp opn v1p v1n search short
++       code0 code1 code2 code3 code4 code5 code6  integrator1
+Vleakp  vgp    opp  0
+Vleakn  vgn    opn  0
+
+* bridge and FIR-DAC (all zeros) on the virtual grounds
+Xbridge vdd 0 trim0 trim1 trim2 trim3 search brp brn  bridge
+Vbrp    brp    vgp  0
+Vbrn    brn    vgn  0
+Xzero   vdd 0 ph1 ph1b bit search zerop zeron b1p b1n b2p b2n b3p b3n  fir_dac
+Vzerop  zerop  vgp  0
+Vzeron  zeron  vgn  0
+{dac_state("xzero", False, vdd)}
+
+* a second FIR-DAC, all ones, at copies of the virtual-ground voltages
+Ecopyp  copyp  0  vgp 0  1
+Ecopyn  copyn  0  vgn 0  1
+Xone    vdd 0 ph1 ph1b bit search onep onen a1p a1n a2p a2n a3p a3n  fir_dac
+Vonep   onep   copyp  0
+Vonen   onen   copyn  0
+{dac_state("xone", True, vdd)}
+
+* Servo: off for the search, in which the opamp runs open loop. In the
+* conversion set-up it holds the output near zero and stands in for the
+* loop's average, so the virtual grounds sit at the opamp's balance.
+Vservo  servo  0  {0 if code is None else 1}
+Bservp  0 vgp  I = -{G_SERVO / 2}*v(servo)*(v(v1p)-v(v1n))
+Bservn  0 vgn  I =  {G_SERVO / 2}*v(servo)*(v(v1p)-v(v1n))
+
+* differential test current, into vgp and out of vgn
+Iin     vgn    vgp  dc 0 ac 1
+"""
+
+
+def sensor_deck(header, netlist, vdd, sheets, trim_code, search_temp, gain_temp):
+    """The search at search_temp, made by the same rule as the logic, then
+    the conversion set-up swept over temperature with the found code held,
+    then the open-loop gain and the MIM capacitance at gain_temp."""
+    search = []
+    for bit in reversed(range(CODE_BITS)):
+        search += [f"alter vcode{bit} dc = {vdd}", f"dc temp {search_temp} {search_temp} 1",
+                   # positive output: the code under test is too high
+                   "if v(v1p) > v(v1n)", f"alter vcode{bit} dc = 0", "end"]
+    search += [f"dc temp {search_temp} {search_temp} 1",
+               "print " + " ".join(f"v(code{bit})" for bit in range(CODE_BITS))]
+    nodes = ("v(vgp) v(vgn) v(v1p) v(v1n) i(vbrp) i(vbrn) i(vzerop) i(vzeron) "
+             "i(vonep) i(vonen) i(vleakp) i(vleakn)")
+    return f"""HUTCAL model: search, conversion set-up over temperature and gain
+.include {header}
+.include {netlist}
+{core_lines(vdd, sheets, trim_code)}
+* one C_int1 unit, for the corner's MIM capacitance
+Vcap    capa   0  dc 0 ac 1
+Xcap    capa   0  cap_cmim w=70.7u l=70.7u
+
+* klu: a third less time on the DC solutions; .noise runs in its own deck
+.options klu rshunt=1e12
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+
+* search
+{chr(10).join(search)}
+
+* conversion set-up
+alter vsearch dc = 0
+alter vservo dc = 1
+dc temp {TEMPERATURES[0]:g} {TEMPERATURES[-1]:g} {TEMPERATURES[1] - TEMPERATURES[0]:g}
+wrdata sweep.dat {nodes}
+
+* open-loop gain at 1 Hz, below the opamp's first pole, and the capacitance
+option temp = {gain_temp}
+ac dec 1 1 1k
+let gain = mag(v(v1p)-v(v1n))/mag(v(vgp)-v(vgn))
+let unit_cap = mag(i(vcap))/(2*pi*1k)
+print gain[0] unit_cap[3]
+.endc
+.end
+"""
+
+
+def noise_deck(header, netlist, vdd, sheets, trim_code, code, noise_temp):
+    """The conversion set-up with the found code, and the noise current
+    referred to the virtual grounds. No KLU, which breaks .noise."""
+    return f"""HUTCAL model: noise of the conversion set-up
+.include {header}
+.include {netlist}
+{core_lines(vdd, sheets, trim_code, code)}
+.temp {noise_temp}
+.options rshunt=1e12
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+noise v(v1p,v1n) iin dec {NOISE_POINTS} {NOISE_BAND[0]:g} {NOISE_BAND[1]:g}
+setplot previous
+wrdata noise.dat inoise_spectrum
+.endc
+.end
+"""
+
+
+def read_columns(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames,
+    by name; the first is the scale."""
+    if not os.path.exists(path):
+        raise SimulationError(f"no table at {path}")
+    with open(path) as handle:
+        names = handle.readline().split()
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise SimulationError(f"unreadable table {path}: {error}") from None
+    if len(names) < 2 or data.shape[0] < 1 or data.shape[1] != len(names):
+        raise SimulationError(f"table {path} has {data.shape} values for {len(names)} names")
+    if not np.all(np.isfinite(data)):
+        raise SimulationError(f"table {path} holds values that are not numbers")
+    return {name.lower(): data[:, index] for index, name in enumerate(names)}
+
+
+def printed_values(log, name):
+    """Every value that the log printed under name, in order."""
+    pattern = re.escape(name.lower()) + r"\s*=\s*(\S+)"
+    values = []
+    for match in re.finditer(pattern, log.lower()):
+        text = match.group(1).rstrip(",")
+        try:
+            values.append(float(text))
+        except ValueError:
+            raise SimulationError(f"unreadable value of {name}: {text}") from None
+    return values
+
+
+def read_sensor(folder, log, vdd):
+    """Found code, temperature sweep, open-loop gain and MIM capacitance
+    from the sensor deck."""
+    code = 0
+    for bit in range(CODE_BITS):
+        values = printed_values(log, f"v(code{bit})")
+        if len(values) != 1:
+            raise SimulationError(f"sensor deck: code bit {bit} printed {len(values)} times")
+        code |= (values[0] > vdd / 2) << bit
+
+    sweep = read_columns(os.path.join(folder, "sweep.dat"))
+    temperature = next(iter(sweep.values()))
+    if len(temperature) != len(TEMPERATURES) or not np.allclose(temperature, TEMPERATURES):
+        raise SimulationError("sensor deck: the sweep did not cover every temperature")
+
+    gain, unit_cap = printed_values(log, "gain[0]"), printed_values(log, "unit_cap[3]")
+    if len(gain) != 1 or len(unit_cap) != 1 or not 1e2 < gain[0] < 1e7 or not 1e-12 < unit_cap[0] < 1e-10:
+        raise SimulationError(f"sensor deck: gain {gain} and unit capacitance {unit_cap} out of reach")
+    return {"code": code, "temperature": temperature, "sweep": sweep,
+            "gain": gain[0], "unit_cap": unit_cap[0]}
+
+
+def read_noise(folder):
+    """Noise current density referred to the test source, in A/sqrt(Hz)."""
+    noise = read_columns(os.path.join(folder, "noise.dat"))
+    frequency = next(iter(noise.values()))
+    density = noise.get("inoise_spectrum")
+    if density is None or len(frequency) < 10 or np.any(density <= 0):
+        raise SimulationError("noise deck: no input noise spectrum")
+    return {"noise_frequency": frequency, "noise_density": density}
+
+
+# ============================================================================
+# Running
+# ============================================================================
+
+def run(folder, name, text):
+    """Run one deck in folder and return what it printed. Its output goes to
+    NAME.log and its messages to NAME.err, so that notes never split a
+    printed value. Any ngspice error or non-convergence fails."""
+    path = os.path.join(folder, name + ".sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    log_path, err_path = (os.path.join(folder, name + suffix) for suffix in (".log", ".err"))
+    with open(log_path, "w") as log_file, open(err_path, "w") as err_file:
+        result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=log_file, stderr=err_file)
+    with open(log_path) as handle:
+        log = handle.read()
+    with open(err_path) as handle:
+        messages = handle.read()
+    stops = re.findall(r"^.*(?:Error|error:|Timestep too small|doAnalyses: .*|no convergence|"
+                       r"simulation\(s\) aborted|no such).*$", log + messages, flags=re.M)
+    if result.returncode != 0 or stops:
+        raise SimulationError(f"{name}: {stops[0].strip() if stops else f'ngspice exit {result.returncode}'}")
+    return log

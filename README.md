@@ -114,13 +114,19 @@ Two commands cover normal work.
 Other targets: `make layout` draws opamp1 and trim_dac into build/layout/, `make sizing` rewrites the
 gm/ID and delay tables in sizing/tables/, `make loop` prints the loop coefficients and capacitor
 ratios, `make search-offsets` and `make search-trim-codes` run the recorded search sweeps into doc/,
-and `make crossed-corners` runs the loops, swing and convert benches at the crossed corners
-(doc/crossed_corners.rst).
-`python3 doc/plots.py SEARCH_RUN CONVERT_RUN --run NAME` draws the datasheet's curves from a search and
-a convert run folder; it needs matplotlib, which CI does not use and does not install.
+`make crossed-corners` runs the loops, swing and convert benches at the crossed corners
+(doc/crossed_corners.rst), `make logic` runs the search logic's testbench and reset test in Icarus,
+`make flow` takes the search logic through the kit's OpenROAD flow, `make model-nominal` writes the
+fixed polynomial and the trim target (model/nominal.py, a generated file) from the nominal part at
+typical, and `make accuracy-sweep` runs the sensor model over the resistor spread and the trim
+residual into doc/accuracy_sweep.rst.
+`python3 doc/plots.py SEARCH_RUN CONVERT_RUN --model MODEL_RUNS --run NAME` draws the datasheet's
+curves from a search and a convert run folder and the model bench's folder; it needs matplotlib,
+which CI does not use and does not install.
 
 The project needs `signoff`, the sign-off command installed on this machine, with ngspice 45, Icarus
-Verilog 13 and the IHP SG13G2 kit under `$PDK_ROOT`. Only `SIGNOFF PASS`, the last line of
+Verilog 13, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, and the IHP SG13G2 kit under
+`$PDK_ROOT`. Only `SIGNOFF PASS`, the last line of
 `signoff run`, is a sign-off. `SIGNOFF OPEN` means that every failing item is listed in
 signoff/pending, which CI prints. CI runs `bash .ci/run`, which installs the Python packages, builds the
 logic and the layouts and runs `make check`.
@@ -128,8 +134,8 @@ logic and the layouts and runs `make check`.
 ## 4 Documents
 
 doc/datasheet.rst describes the IP, its pins, operation, blocks and curves; doc/design_review.rst is the
-review table (D1 to D19); doc/failures.rst keeps each design failure with its cause and fix;
-doc/search_offsets.rst, doc/search_trim_codes.rst and doc/crossed_corners.rst record the review's
-sweeps. The two search sweeps were run before C_int1 became 45 pF a side; C_int1 is disconnected
+review table (D1 to D20); doc/failures.rst keeps each design failure with its cause and fix;
+doc/search_offsets.rst, doc/search_trim_codes.rst, doc/crossed_corners.rst and doc/accuracy_sweep.rst
+record the review's sweeps. The two search sweeps were run before C_int1 became 45 pF a side; C_int1 is disconnected
 during the search and the residual is a DC figure, so they were not run again; their deck
 (benches/search_offset.sp) keeps the 200 ns maximum step with which they ran.
