@@ -30,14 +30,15 @@ Bservn  0 xcore.vgn I =  {g_servo/2}*v(servo)*(v(xcore.v1p)-v(xcore.v1n))
 * ============================================================================
 
 * convstep: XSPICE input limiting cut steps to their minimum at clock edges.
-* cshunt, 0.1 fF on every node, and gear carried the supply ramp at slow_cold.
+* cshunt, 1 fF on every node, a tenth of the least wire load, and gear carry
+* the supply ramp at slow_cold (doc/failures.rst, items 23 and 29).
 * rshunt, 1 pS on every node, also ties the kit resistors' thermal nodes,
 * on one of which a mismatch run stopped (doc/failures.rst).
 * The 100 ns maximum step carried the one mismatch sample that stopped in
 * the slow_cold ramp with 200 ns (doc/failures.rst).
 * klu: the sparse LU of the 4035 equations took 45 % of the CPU with the
 * default solver and 3 % with KLU, at the same timepoints and iterations.
-.options klu convstep=1e3 convabsstep=1e3 cshunt=1e-16 rshunt=1e12 method=gear
+.options klu convstep=1e3 convabsstep=1e3 cshunt=1e-15 rshunt=1e12 method=gear
 
 .control
 set xtrtol=1

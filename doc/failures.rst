@@ -358,3 +358,14 @@ on the first flip-flop's master node at the first phase-1 edge (run build/agree_
 The agreement bench does not need that run, because the model stands in its place, so it was taken
 out of the agreement bench. The convert bench keeps it at its three corners, where it ran to its end
 in every CI run. Its cause at this point was not traced further.
+
+29 A mismatch sample stopped in the slow_cold supply ramp again
+---------------------------------------------------------------
+
+With opamp1 reworked for noise (item 26), the CI run of 965146d stopped one of the 30 search runs,
+slow_cold sample 8, in the supply ramp at 8.64 us with a time step too small and no cause recorded,
+which is the Newton runaway of design review D16 at a low supply. The other 29 runs met the offset
+row. The stop was reproduced in a copy of that run's deck cut at 30 us. With cshunt raised from
+0.1 fF to 1 fF on every node, a tenth of the least wire load, the same copy passed the ramp, while
+breakpoints every 50 or 100 ns through the ramp had not reached 25 us after several minutes. The
+search bench now runs with 1 fF; the other decks keep 0.1 fF.
