@@ -250,7 +250,7 @@ every corner. The sensor model now carries D6: the temperature_error row runs at
 ten samples each, and ``make accuracy-sweep`` records the spread corners and the trim residual in
 doc/accuracy_sweep.rst. D20, found by the model, was fixed in opamp1 before the resolution row was
 met. D17 stands as a margin item. D18's cost rows stand on signoff/pending: the convert bench counts
-its switching instants, 18.1 to 32.9 a period against 12, and the analysis of doc/failures.rst,
+its switching instants, 18.3 to 32.7 a period against 12, and the analysis of doc/failures.rst,
 item 24, puts the budget beyond this clocking. The sign-off fits CI's two hours because the
 whole-circuit decks use KLU, which removed the matrix factorisation's 45 % of the CPU
 (doc/failures.rst, item 21).

@@ -366,6 +366,18 @@ With opamp1 reworked for noise (item 26), the CI run of 965146d stopped one of t
 slow_cold sample 8, in the supply ramp at 8.64 us with a time step too small and no cause recorded,
 which is the Newton runaway of design review D16 at a low supply. The other 29 runs met the offset
 row. The stop was reproduced in a copy of that run's deck cut at 30 us. With cshunt raised from
-0.1 fF to 1 fF on every node, a tenth of the least wire load, the same copy passed the ramp, while
-breakpoints every 50 or 100 ns through the ramp had not reached 25 us after several minutes. The
-search bench now runs with 1 fF; the other decks keep 0.1 fF.
+0.1 fF to 1 fF on every node, a tenth of the least wire load, the same copy passed the ramp. Copies
+with breakpoints every 50 or 100 ns through the ramp were still short of 25 us after two minutes,
+when they were stopped. The search bench now runs with 1 fF; the other decks keep 0.1 fF.
+
+30 Two layout faults built at once collided in the PCell library
+----------------------------------------------------------------
+
+The CI run of 0dc6532 met or listed every row, but its faults check failed: the sign-off builds each
+planted fault in its own copy at the same time, and with the short input pair a second fault now
+draws opamp1 beside the small Miller capacitors. IHP's PCell library writes a preprocessed module
+under a fixed name in the temporary folder as it loads and removes it afterwards, so one build
+removed the other's file and stopped with a missing file, which counts as no catch. Fix: each layout
+script points Python's temporary folder at a folder of its own before it loads the library. The
+drawn polygons and labels of both blocks are unchanged (compared flattened against the previous
+scripts' output).

@@ -115,11 +115,16 @@ class Kit:
         sys.path += [str(klayout / "python"), str(klayout / "python/pycell4klayout-api/source/python")]
         technology = kdb.Technology.create_technology("sg13g2")
         technology.load(str(klayout / "tech/sg13g2.lyt"))
+
+        # The PCell library writes and removes a file of a fixed name in the
+        # temporary folder as it loads, so two drawings at once collide. Each
+        # drawing gets a folder of its own.
+        self.scratch = tempfile.TemporaryDirectory()
+        tempfile.tempdir = self.scratch.name
         import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
 
         self.library = library
         self.cells = {}
-        self.scratch = tempfile.TemporaryDirectory()
 
     def device(self, pcell, name, **parameters):
         if name not in self.cells:

@@ -5,6 +5,7 @@
 import math
 import os
 import sys
+import tempfile
 
 import gdstk
 
@@ -17,6 +18,12 @@ os.environ.setdefault("KLAYOUT_PATH", TECH)
 sys.path += [os.path.join(TECH, "python"), os.path.join(TECH, "python", "pycell4klayout-api", "source", "python")]
 
 import klayout.db as kdb  # noqa: E402
+
+# The PCell library writes and removes a file of a fixed name in the temporary
+# folder as it loads, so two drawings at once collide. Each drawing gets a
+# folder of its own.
+SCRATCH = tempfile.TemporaryDirectory()
+tempfile.tempdir = SCRATCH.name
 import sg13g2_pycell_lib  # noqa: E402,F401  (registers SG13_dev)
 
 # ============================================================================

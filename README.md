@@ -39,68 +39,81 @@ states under reset, in the search and in conversion are in the datasheet, sectio
 ## 2 Results
 
 The table gives every row of the specification and the project's own rows, with the value at each
-corner. The figures come from one CI run, `bash .ci/run` on a clean clone of commit 46f9de5 on
-2026-12-20 (21:58 to 22:46 UTC, 8 cores), which took 2,911 s; hutcal ended SIGNOFF OPEN and opamp1
-and trim_dac SIGNOFF PASS (the "CI run" below). "Extracted" means opamp1 and trim_dac from their capacitance-only extraction and
-every other block from its schematic. offset is the range over the ten mismatch samples at each corner;
-every other figure is the nominal run. Every row that is not met is on signoff/pending.
+corner. The figures come from one CI run, `bash .ci/run` on a clean clone of commit 0dc6532 on
+2026-12-21 (02:47 to 03:52 UTC, 8 cores), which took 3,863 s (the "CI run" below). Every row was met
+or is listed on signoff/pending, and opamp1 and trim_dac ended SIGNOFF PASS, but hutcal ended SIGNOFF
+FAIL on its faults check: two planted faults that draw opamp1 were built at once and collided in the
+kit's PCell library (doc/failures.rst, item 30). The next commit gives each layout script a temporary
+folder of its own and leaves every drawn polygon unchanged; its faults check was run on a clean clone
+(section 2.1). "Extracted" means opamp1 and trim_dac from their capacitance-only extraction and every
+other block from its schematic. offset and temperature_error are ranges over the ten mismatch samples
+at each corner; every other figure is the nominal run. Every row that is not met is on
+signoff/pending.
 
 | Row | Limit | typical | slow_cold | fast_hot | From | Run |
 |---|---|---|---|---|---|---|
-| offset | -150 to 150 uV, 10 samples a corner | -90.1 to 27.8 | -43.1 to 61.0 | -42.1 to 29.0 | extracted | CI run |
+| offset | -150 to 150 uV, 10 samples a corner | -30.2 to 27.3 | -72.3 to 42.0 | -33.9 to 35.8 | extracted | CI run |
 | search_time | at most 256 cycles | 239.5 | 239.5 | 239.5 | extracted | CI run |
 | startup | at most 50 us | 17.1 | 13.6 | 23.7 | extracted | CI run |
-| phase_margin | at least 55 deg | 81.8 | 82.7 | 78.3 | extracted | CI run |
-| swing_low | at most 0.2 V | 0.038 | 0.050 | 0.053 | extracted | CI run |
-| swing_high | at most 0.2 V | 0.072 | 0.055 | 0.107 | extracted | CI run |
-| phase_margin_cm1 | at least 45 deg | 76.7 | 79.2 | 71.4 | extracted | CI run |
+| phase_margin | at least 55 deg | 75.9 | 76.8 | 72.8 | extracted | CI run |
+| swing_low | at most 0.2 V | 0.048 | 0.058 | 0.065 | extracted | CI run |
+| swing_high | at most 0.2 V | 0.072 | 0.057 | 0.105 | extracted | CI run |
+| phase_margin_cm1 | at least 45 deg | 76.5 | 78.5 | 71.0 | extracted | CI run |
 | phase_margin_2 | at least 45 deg | 89.2 | 90.2 | 89.0 | schematic | CI run |
 | phase_margin_cm2 | at least 45 deg | 65.1 | 68.0 | 63.8 | schematic | CI run |
 | function_typical | at most 1 % FS | 0.262 | | | extracted | CI run |
-| function_corners | at most 2 % FS | 0.262 | 0.271 | 0.154 | extracted | CI run |
-| supply_current | at most 120 uA | 61.4 | | | extracted | CI run (51.8 and 76.0 uA at the other corners) |
-| agreement | at most 1 % FS | not built | | | model | pending |
-| temperature_error | at most 0.3 C | not built | not built | not built | model | pending |
-| resolution | at most 5 mK | not built | not built | not built | model | pending |
-| resolution_stretch | at most 1 mK (stretch) | not built | not built | not built | model | gates nothing |
-| logic_bench, logic_reset | 0 failures, 0 unknown outputs | not built | | | RTL | pending |
-| flow_routing and slacks | 0 violations, slack at least 0 | not built | | | flow | pending |
-| v1_peak (own) | at most 0.476 V | 0.212 | 0.187 | 0.361 | extracted | CI run; 0.631 V at one crossed corner, listed on signoff/pending (doc/crossed_corners.rst) |
-| tail_headroom (own) | at least 0.1 V | | 0.254 | | extracted | CI run |
+| function_corners | at most 2 % FS | 0.262 | 0.174 | 0.042 | extracted | CI run |
+| supply_current | at most 120 uA | 61.5 | | | extracted | CI run (52.0 and 75.8 uA at the other corners) |
+| agreement | at most 1 % FS | 0.213, 0.263, 0.402 at -40, 25, 125 C | | | model and extracted | CI run |
+| temperature_error | at most 0.3 C, 10 samples a corner | 0.022 to 0.173 | 0.023 to 0.152 | 0.023 to 0.189 | model, extracted opamp1 and trim_dac | CI run |
+| resolution | at most 5 mK | 4.46 | 4.36 | 4.43 | model, noise from .noise (an estimate) | CI run |
+| resolution_stretch | at most 1 mK (stretch) | 4.46 | 4.36 | 4.43 | model | gates nothing, missed |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | | RTL in Icarus | CI run |
+| flow_routing | 0 violations | 0 | | | flow | CI run |
+| flow setup and hold slack | at least 0 ns | slow 19.05 and 0.376, fast 19.60 and 0.130 | | | flow, 5 % derate | CI run |
+| v1_peak (own) | at most 0.476 V | 0.210 | 0.162 | 0.361 | extracted | CI run; 0.631 V at one crossed corner, listed on signoff/pending (doc/crossed_corners.rst) |
+| tail_headroom (own) | at least 0.1 V | | 0.239 | | extracted | CI run |
 
-The bitstream means of the convert bench were 0.0098, -0.357 and 0.619 against resistor balances of
-0.0045, -0.363 and 0.616, over 64 cycles after 16 of settling. opamp1 and trim_dac pass their own
-sign-offs (DRC clean, LVS matched, signoff/opamp1.toml and signoff/trim_dac.toml), and the planted
-faults (Miller capacitors too small, opamp1's pair drains swapped in the layout) are caught.
+The bitstream means of the convert bench were 0.0098, -0.359 and 0.615, over 64 cycles after 16 of
+settling. temperature_error is the range of the ten samples' worst errors at each corner; the nominal
+runs gave 0.016, 0.100 and 0.135 C. opamp1 and trim_dac pass their own sign-offs (DRC clean, LVS
+matched, signoff/opamp1.toml and signoff/trim_dac.toml), and the four planted faults are caught:
+Miller capacitors too small (phase_margin), opamp1's pair drains swapped in the layout (LVS), opamp1's
+input pair drawn 0.65 um long (resolution) and the search logic taking BIT with the wrong sign
+(logic_bench).
 
 The plan's section 5 holds each whole-circuit bench to counted budgets, which the project's own cost
 rows judge. The counts below are from the same CI run, at the three corners' nominal runs (the
-samples' counts lie within a few per cent of these ranges: 56 to 63 and 66 to 72 timepoints, 0.115 to
-0.163 M evaluations). The whole circuit has 798 PSP 103 devices (budget 800).
+samples' counts lie within 56 to 65 and 65 to 76 timepoints and 0.129 to 0.172 M evaluations). The
+whole circuit has 798 PSP 103 devices (budget 800).
 
 | State | Timepoints a us | Budget | PSP evaluations a us | Budget |
 |---|---|---|---|---|
-| RST_N low (25 to 65 us), search bench | 57 to 63 | 50 | 0.124 to 0.138 M | 0.15 M |
-| SEARCH high (80 to 300 us), search bench | 67 to 72 | 50 | 0.149 to 0.162 M | 0.15 M |
-| conversion (64 cycles), convert bench | 285 to 319 | 150 | 0.77 to 0.88 M | 0.55 M |
+| RST_N low (25 to 65 us), search bench | 58.7 to 61.7 | 50 | 0.123 to 0.136 M | 0.15 M |
+| SEARCH high (80 to 300 us), search bench | 68.1 to 70.5 | 50 | 0.147 to 0.160 M | 0.15 M |
+| conversion (64 cycles), convert bench | 286 to 318 | 150 | 0.77 to 0.88 M | 0.55 M |
 
 The convert bench also counts the distinct switching instants a clock period in conversion, from the
 waveforms of the 72 core nodes that swing rail to rail (benches/convert.py; doc/failures.rst, item 24
-says how): 24.9 at typical, 32.9 at slow_cold and 18.1 at fast_hot, against the plan's 12. The rows
+says how): 24.9 at typical, 32.7 at slow_cold and 18.3 at fast_hot, against the plan's 12. The rows
 outside their budgets are on signoff/pending with their attempts (doc/failures.rst, items 18 and 24;
 design review D18). The wall time of one run in the CI run, with up to 8 runs sharing the 8 cores, is
 listed below; a run uses one core.
 
 | Bench | Simulated | Wall time a run | Runs in the sign-off |
 |---|---|---|---|
-| search | 324 us | 6.5 to 8.4 min (median 7.2) | 33 |
-| convert | 390 us, then an operating point | 15.1 to 15.9 min | 3 |
-| loops | .ac | 1.3 to 2.1 min | 3, and 3 more for the planted fault |
-| swing | .dc and .op | 1.1 to 5.2 min | 3 |
+| search | 324 us | 7.5 to 9.3 min (median 8.3) | 33 |
+| convert | 390 us, then an operating point | 17.7 to 18.5 min | 3 |
+| agreement | 390 us, then the model's block runs | 18.9 to 19.7 min | 3 |
+| model | .dc, .op, .ac and .noise of the blocks, then the model | 1.6 to 2.3 min | 33, and 3 more for the planted fault |
+| loops | .ac | 1.7 to 2.2 min | 3, and 3 more for the planted fault |
+| swing | .dc and .op | 1.5 to 5.2 min | 3 |
+| logic | Icarus | 0.1 min | 1, and 1 more for the planted fault |
+| flow | OpenROAD, synthesis to route | 1.5 min | 1 |
 
-The whole sign-off of hutcal took 2,884 s of the run's 2,911 s. On a machine with 2 cores it would
-need about four times as long, more than CI's two hours: the search state's counts would have to reach
-their budgets first.
+The whole sign-off of hutcal took 3,818 s of the run's 3,863 s, against the 30 minutes that CI aims
+at. On a machine with 2 cores it would need about four times as long, more than CI's two hours: the
+search state's counts would have to reach their budgets first.
 
 ## 3 Use
 
@@ -136,6 +149,7 @@ logic and the layouts and runs `make check`.
 doc/datasheet.rst describes the IP, its pins, operation, blocks and curves; doc/design_review.rst is the
 review table (D1 to D20); doc/failures.rst keeps each design failure with its cause and fix;
 doc/search_offsets.rst, doc/search_trim_codes.rst, doc/crossed_corners.rst and doc/accuracy_sweep.rst
-record the review's sweeps. The two search sweeps were run before C_int1 became 45 pF a side; C_int1 is disconnected
-during the search and the residual is a DC figure, so they were not run again; their deck
-(benches/search_offset.sp) keeps the 200 ns maximum step with which they ran.
+record the review's sweeps. The two search sweeps were run before C_int1 became 45 pF a side and before opamp1's sinks
+and input pair were lengthened for noise (doc/failures.rst, item 26), and were not run again. Their
+deck (benches/search_offset.sp) keeps the 200 ns maximum step and the 0.1 fF of cshunt with which they
+ran. The offset row itself is judged on the reworked opamp in every CI run.
