@@ -217,7 +217,7 @@ The README's table gives every row of the specification at each corner.
    * - Start-up, VDD minimum to biases and common modes within 2 %
      - 17.1 us (13.6 to 23.7 us over the corners)
    * - First-opamp offset after the search, 10 mismatch samples a corner
-     - -90.1 to 61.0 uV over the 30 runs
+     - -72.3 to 42.0 uV over the 30 runs
    * - First-integrator peak, differential
      - 0.21 V (0.16 V at slow_cold, 0.36 V at fast_hot)
    * - First-integrator phase margin
@@ -359,10 +359,11 @@ eight records. It is listed below at each corner, from the CI run.
 
 At typical, in the 1 to 10 Hz band, opamp1's input pair gives 50 % of the noise power, its
 common-mode injectors 32 %, its folding sinks 12 % and its loads 4 %, while the bridge and FIR-DAC
-resistors give about 2 % (run build/model_n3 of 2026-12-21). The curve below gives the resolution
-against the conversion time at typical, from the same model run as the tables. Below about 5 ms the
-flicker noise no longer dominates and the resolution improves more slowly than the square root of
-the time.
+resistors give about 2 % (run build/model_n3 of 2026-12-21, the same design). The curve below gives
+the resolution against the conversion time at typical, from the CI run's typical model run with four
+records a point, so it scatters by several per cent about the table's eight-record figure (4.78
+against 4.46 mK at 10 ms). Beyond about 5 ms the flicker noise dominates and a longer conversion
+gains little: 7.5 mK at 1 ms, 5.1 mK at 5 ms and 4.2 mK at 50 ms.
 
 .. image:: resolution_vs_time.png
    :width: 60 %

@@ -74,7 +74,7 @@ def simulate(u, cycles, a1=A1, a2=A2, k1=K1, k2=K2, c=C_COMP, leak=0.0):
 def sinc2_weights(length):
     """Normalised sinc-squared (triangular) weights over length samples."""
     half = length // 2
-    weights = np.convolve(np.ones(half), np.ones(half))
+    weights = np.concatenate([np.arange(1.0, half + 1), np.arange(half - 1.0, 0, -1)])
     return weights / weights.sum()
 
 

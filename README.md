@@ -82,6 +82,21 @@ Miller capacitors too small (phase_margin), opamp1's pair drains swapped in the 
 input pair drawn 0.65 um long (resolution) and the search logic taking BIT with the wrong sign
 (logic_bench).
 
+### 2.1 Faults check after the fix
+
+On a clean clone of 8020de2, `signoff run signoff/hutcal.toml --only faults` built the two opamp1
+faults at the same time without a collision, and each faulted run moved its row: resolution 6.85,
+6.23 and 7.11 mK at typical, slow_cold and fast_hot with the short input pair (limit 5 mK), the first
+integrator's phase margin -8.4, -6.0 and -9.7 deg with the small Miller capacitors (limit 55 deg), and
+63,928 failures on the logic bench with BIT taken the wrong way round (limit 0). The check also starts
+a clean run of every row, about an hour long, which was stopped before it ended, so that run gave no
+verdict. The full CI run of the fixed commit was not made. The commit after it computes the
+sinc-squared weights in closed form, equal to the convolution of two boxcars that it replaces (checked
+at 10, 11, 1,000 and 10,000 taps), so the 50 ms point of the datasheet's resolution curve takes
+seconds; the sign-off's figures do not change.
+
+### 2.2 Cost
+
 The plan's section 5 holds each whole-circuit bench to counted budgets, which the project's own cost
 rows judge. The counts below are from the same CI run, at the three corners' nominal runs (the
 samples' counts lie within 56 to 65 and 65 to 76 timepoints and 0.129 to 0.172 M evaluations). The
