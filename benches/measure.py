@@ -34,8 +34,9 @@ class MeasureError(Exception):
 # Table and waveform helpers
 # ============================================================================
 
-def read_table(path):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+def read_table(path, scale="time"):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames,
+    which must hold the scale named, if one is."""
     if not os.path.exists(path):
         raise MeasureError(f"no table at {path}")
     with open(path) as handle:
@@ -49,8 +50,8 @@ def read_table(path):
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"table {path} holds values that are not numbers")
     columns = {name.lower(): data[:, index] for index, name in enumerate(header)}
-    if "time" not in columns:
-        raise MeasureError(f"table {path} has no time column")
+    if scale and scale not in columns:
+        raise MeasureError(f"table {path} has no {scale} column")
     return columns
 
 

@@ -114,30 +114,18 @@ def printed(folder, name):
     raise SystemExit(f"{folder}/command.log: no {name}")
 
 
-def mean_plot(runs, run, out):
+def corner_plot(runs, column, label, title, out, limits=()):
+    """One curve a run against temperature, the nominal parts in bold."""
     fig, axis = plt.subplots(figsize=(6, 3.6))
     for corner, sample, table in runs:
-        axis.plot(table["temp"], table["mean"], lw=0.6 if sample else 1.5, color=CORNER_COLOURS.get(corner),
+        axis.plot(table["temp"], table[column], lw=0.6 if sample else 1.5, color=CORNER_COLOURS.get(corner),
                   label=None if sample else corner)
-    axis.set_xlabel("temperature (C)")
-    axis.set_ylabel("bitstream mean")
-    axis.legend(fontsize=8)
-    axis.set_title(f"Bitstream mean, model, nominal (bold) and 10 samples a corner, {run}", fontsize=8)
-    fig.tight_layout()
-    fig.savefig(out, dpi=80)
-
-
-def error_plot(runs, run, out):
-    fig, axis = plt.subplots(figsize=(6, 3.6))
-    for corner, sample, table in runs:
-        axis.plot(table["temp"], table["error_c"], lw=0.6 if sample else 1.5, color=CORNER_COLOURS.get(corner),
-                  label=None if sample else corner)
-    for limit in (-0.3, 0.3):
+    for limit in limits:
         axis.axhline(limit, ls="--", lw=0.6, color="gray")
     axis.set_xlabel("temperature (C)")
-    axis.set_ylabel("error after the fit (C)")
+    axis.set_ylabel(label)
     axis.legend(fontsize=8)
-    axis.set_title(f"Temperature error, model, first-order fit and fixed polynomial, {run}", fontsize=8)
+    axis.set_title(title, fontsize=8)
     fig.tight_layout()
     fig.savefig(out, dpi=80)
 
@@ -175,8 +163,12 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if args.model:
         runs = model_runs(args.model)
-        mean_plot(runs, args.run, os.path.join(HERE, "mean_vs_temperature.png"))
-        error_plot(runs, args.run, os.path.join(HERE, "error_vs_temperature.png"))
+        corner_plot(runs, "mean", "bitstream mean",
+                    f"Bitstream mean, model, nominal (bold) and 10 samples a corner, {args.run}",
+                    os.path.join(HERE, "mean_vs_temperature.png"))
+        corner_plot(runs, "error_c", "error after the fit (C)",
+                    f"Temperature error, model, first-order fit and fixed polynomial, {args.run}",
+                    os.path.join(HERE, "error_vs_temperature.png"), limits=(-0.3, 0.3))
         for milliseconds, value in resolution_plot(os.path.join(args.model, "typical"), args.run,
                                                    os.path.join(HERE, "resolution_vs_time.png")).items():
             print(f"resolution at {milliseconds} ms: {value:.2f} mK")

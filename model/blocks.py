@@ -9,10 +9,14 @@ being judged."""
 import os
 import re
 import subprocess
+import sys
 
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import convert  # noqa: E402
+import measure  # noqa: E402
 
 TEMPERATURES = np.arange(-40.0, 125.1, 5.0)
 SEARCH_TEMP  = 25.0
@@ -39,19 +43,6 @@ class SimulationError(Exception):
 # ============================================================================
 # Deck pieces
 # ============================================================================
-
-def include(path):
-    """A project file with its project includes inlined."""
-    lines = []
-    with open(os.path.join(ROOT, path)) as handle:
-        for line in handle:
-            match = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
-            if match and not os.path.isabs(match.group(1)):
-                lines.append(include(match.group(1)))
-            else:
-                lines.append(line)
-    return "".join(lines)
-
 
 def sheet_lines(sheets):
     """Sheet resistances that replace the corner's own, for one part."""
@@ -172,7 +163,7 @@ def core_lines(vdd, sheets, trim_code, code=None):
     code_sources = "\n".join(f"Vcode{bit}  code{bit} 0  {vdd * ((codes >> bit) & 1)}"
                               for bit in range(CODE_BITS))
     return f"""{sheet_lines(sheets)}
-{include("circuits/integrator1.spice")}
+{convert.inline(os.path.join(ROOT, "circuits", "integrator1.spice"))}
 
 * supplies, bias input and mode pins
 Vdd     vdd    0  {vdd}
@@ -290,21 +281,11 @@ wrdata noise.dat inoise_spectrum
 
 
 def read_columns(path):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames,
-    by name; the first is the scale."""
-    if not os.path.exists(path):
-        raise SimulationError(f"no table at {path}")
-    with open(path) as handle:
-        names = handle.readline().split()
-        try:
-            data = np.loadtxt(handle, ndmin=2)
-        except ValueError as error:
-            raise SimulationError(f"unreadable table {path}: {error}") from None
-    if len(names) < 2 or data.shape[0] < 1 or data.shape[1] != len(names):
-        raise SimulationError(f"table {path} has {data.shape} values for {len(names)} names")
-    if not np.all(np.isfinite(data)):
-        raise SimulationError(f"table {path} holds values that are not numbers")
-    return {name.lower(): data[:, index] for index, name in enumerate(names)}
+    """Columns of a wrdata table by name; the first is the scale."""
+    try:
+        return measure.read_table(path, scale=None)
+    except measure.MeasureError as error:
+        raise SimulationError(str(error)) from None
 
 
 def printed_values(log, name):

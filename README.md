@@ -93,7 +93,10 @@ a clean run of every row, about an hour long, which was stopped before it ended,
 verdict. The full CI run of the fixed commit was not made. The commit after it computes the
 sinc-squared weights in closed form, equal to the convolution of two boxcars that it replaces (checked
 at 10, 11, 1,000 and 10,000 taps), so the 50 ms point of the datasheet's resolution curve takes
-seconds; the sign-off's figures do not change.
+seconds. The last commit has the model's block runs reuse the benches' table reader and deck
+inliner in place of copies of their own; the model bench at typical, run on the CI run's netlists
+after that change, printed the CI run's figures to the last digit, and the datasheet's two model
+curves redrawn by the merged plot function came out byte for byte the same.
 
 ### 2.2 Cost
 
