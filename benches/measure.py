@@ -216,7 +216,6 @@ def search_figures(table):
         "ib_op1": column(table, "v(xcore.ib_op1)"),
         "ib_trim": column(table, "v(xcore.ib_trim)"),
         "ib_op2": column(table, "v(xcore.ib_op2)"),
-        "ib_cmp": column(table, "v(xcore.ib_cmp)"),
         "cm1": (column(table, "v(xcore.v1p)") + column(table, "v(xcore.v1n)")) / 2,
         "cm2": (column(table, "v(xcore.v2p)") + column(table, "v(xcore.v2n)")) / 2,
     }

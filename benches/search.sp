@@ -47,7 +47,7 @@ set wr_vecnames
 option numdgt=9
 save v(vdd) v(clk) v(rst_n) v(ready) v(search) v(short) v(sample) v(bit) v(servo)
 + v(xcore.vgp) v(xcore.vgn) v(xcore.v1p) v(xcore.v1n) v(xcore.v2p) v(xcore.v2n)
-+ v(xcore.ib_op1) v(xcore.ib_trim) v(xcore.ib_op2) v(xcore.ib_cmp)
++ v(xcore.ib_op1) v(xcore.ib_trim) v(xcore.ib_op2)
 + v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 
 * cost marks in us: the reset state from 25 to 65, the search state from 80
@@ -70,6 +70,6 @@ echo "cost mark 300"
 rusage tranpoints traniter
 resume
 show all : w > devices.txt
-wrdata search.dat v(vdd) v(clk) v(rst_n) v(ready) v(search) v(short) v(sample) v(bit) v(servo) v(xcore.vgp) v(xcore.vgn) v(xcore.v1p) v(xcore.v1n) v(xcore.v2p) v(xcore.v2n) v(xcore.ib_op1) v(xcore.ib_trim) v(xcore.ib_op2) v(xcore.ib_cmp) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+wrdata search.dat v(vdd) v(clk) v(rst_n) v(ready) v(search) v(short) v(sample) v(bit) v(servo) v(xcore.vgp) v(xcore.vgn) v(xcore.v1p) v(xcore.v1n) v(xcore.v2p) v(xcore.v2n) v(xcore.ib_op1) v(xcore.ib_trim) v(xcore.ib_op2) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 .endc
 .end

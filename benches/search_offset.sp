@@ -19,7 +19,7 @@ XIS1    search_b search   vdd vss  sg13g2_inv_1
 XIS2    search_i search_b vdd vss  sg13g2_inv_2
 XIH1    short_b  short    vdd vss  sg13g2_inv_1
 XIH2    short_i  short_b  vdd vss  sg13g2_inv_2
-Xbias   vdd vss ibias ib_op1 ib_trim ib_op2 ib_cmp  bias
+Xbias   vdd vss ibias ib_op1 ib_trim ib_op2  bias
 Xclock  vdd vss clk search_i sample ph1 ph1b ph2 strobe  clock_phases
 
 * bridge and DAC stand-in: 75k over 37.5k, 25 kohm at VDD/3 a side

@@ -2,7 +2,7 @@
 * bias.spice      1 uA bias mirrors from IBIAS
 * ----------------------------------------------------------------------------
 
-.subckt bias vdd vss ibias ib_op1 ib_trim ib_op2 ib_cmp
+.subckt bias vdd vss ibias ib_op1 ib_trim ib_op2
 
 * ============================================================================
 * NMOS input
@@ -28,6 +28,5 @@ XMP1    pgate   pgate   vdd     vdd   sg13_lv_pmos w=3u     l=4u     ng=1  ad=1.
 XMP2    ib_op1  pgate   vdd     vdd   sg13_lv_pmos w=3u     l=4u     ng=1  ad=1.02p    as=1.02p    pd=6.68u    ps=6.68u
 XMP3    ib_trim pgate   vdd     vdd   sg13_lv_pmos w=3u     l=4u     ng=1  ad=1.02p    as=1.02p    pd=6.68u    ps=6.68u
 XMP4    ib_op2  pgate   vdd     vdd   sg13_lv_pmos w=3u     l=4u     ng=1  ad=1.02p    as=1.02p    pd=6.68u    ps=6.68u
-XMP5    ib_cmp  pgate   vdd     vdd   sg13_lv_pmos w=3u     l=4u     ng=1  ad=1.02p    as=1.02p    pd=6.68u    ps=6.68u
 
 .ends bias

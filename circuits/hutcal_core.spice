@@ -22,7 +22,7 @@ XIH2    short_i  short_b  vdd      vss      sg13g2_inv_2
 * Bias and clocks
 * ============================================================================
 
-Xbias   vdd vss ibias ib_op1 ib_trim ib_op2 ib_cmp  bias
+Xbias   vdd vss ibias ib_op1 ib_trim ib_op2  bias
 Xclock  vdd vss clk search_i sample ph1 ph1b ph2 strobe  clock_phases
 
 * ============================================================================

@@ -176,7 +176,7 @@ Vbit    bit    0  0
 {trim_sources(vdd, trim_code)}
 {code_sources}
 
-Xbias   vdd 0 ibias ib_op1 ib_trim ib_op2 ib_cmp  bias
+Xbias   vdd 0 ibias ib_op1 ib_trim ib_op2  bias
 Xint1   vdd 0 ib_op1 ib_trim opp opn v1p v1n search short
 +       code0 code1 code2 code3 code4 code5 code6  integrator1
 Vleakp  vgp    opp  0

@@ -137,7 +137,6 @@ def search_table(offset=100e-6, settle_first=(4e-6, 9e-6), servo_v1=0.002, servo
     table["v(xcore.ib_op1)"] = grow(tau_a)
     table["v(xcore.ib_trim)"] = grow(tau_b)
     table["v(xcore.ib_op2)"] = grow(1e-6)
-    table["v(xcore.ib_cmp)"] = grow(1e-6)
     table["v(xcore.v1p)"] = grow(1e-6) + servo_v1 / 2
     table["v(xcore.v1n)"] = grow(1e-6) - servo_v1 / 2
     table["v(xcore.v2p)"] = table["v(xcore.v2n)"] = grow(1e-6)
