@@ -9,10 +9,22 @@ CORNERS  := typical slow_cold fast_hot
 
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl layout sim check test loop sizing search-offsets search-trim-codes crossed-corners \
-        logic flow model-nominal accuracy-sweep clean
+.PHONY: all packages rtl layout sim check test loop sizing search-offsets search-trim-codes \
+        crossed-corners logic flow model-nominal accuracy-sweep clean
 
 all: rtl layout
+
+# ============================================================================
+# Python packages
+# ============================================================================
+
+# installed from PyPI only where one is missing, so the first make on a new
+# machine does the whole set-up
+PACKAGES := numpy scipy pytest gdstk klayout
+
+packages:
+	@$(PYTHON) -c "import numpy, scipy, pytest, gdstk, klayout.db" 2>/dev/null || \
+	  $(PYTHON) -m pip install --quiet --disable-pip-version-check $(PACKAGES)
 
 # ============================================================================
 # Logic
@@ -38,7 +50,7 @@ flow:
 
 layout: build/layout/opamp1.gds build/layout/trim_dac.gds
 
-build/layout/%.gds: layout/%.py
+build/layout/%.gds: layout/%.py | packages
 	$(PYTHON) $<
 
 # ============================================================================
@@ -46,7 +58,7 @@ build/layout/%.gds: layout/%.py
 # ============================================================================
 
 # whole circuit at typical: bitstream mean against the resistor balance
-sim: rtl layout
+sim: packages rtl layout
 	$(SIGNOFF) sim signoff/hutcal.toml convert --corner typical
 
 loop:
@@ -83,10 +95,10 @@ accuracy-sweep: model-nominal
 # Checks
 # ============================================================================
 
-test:
+test: packages
 	$(PYTHON) -m pytest -q tests
 
-check: rtl layout test
+check: packages rtl layout test
 	$(PYTHON) model/loop.py
 	@status=0; for config in $(CONFIGS); do \
 	  start=$$(date +%s); \
