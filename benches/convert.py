@@ -3,11 +3,12 @@
 # ----------------------------------------------------------------------------
 """Command bench: the whole circuit with its logic through the supply ramp,
 reset, search and conversion, then a short run of the same bridge and FIR-DAC
-held at the measured common mode for the expected bitstream mean. Runs under
-signoff with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD
-set, and prints its figures as `name = value`.
+held at VDD/3 for the expected bitstream mean. Runs under signoff with
+SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD set, and
+SIGNOFF_TRIM_CODE when a trim code is asked for, and prints its figures as
+`name = value`.
 
-    python3 benches/convert.py [--temp T]
+    python3 benches/convert.py
 """
 
 import argparse
@@ -31,6 +32,11 @@ CONVERT     = 64
 LAST_SEARCH = 240    # release to READY, cycles, with margin
 COST_RESET  = (25, 65)
 COST_SEARCH = (80, 300)
+TRIM_CODE   = 8      # centre of the bridge's 4-bit trim
+MIN_SPREAD  = 0.25   # least range of the cycles' tap means
+MIN_STEP    = 0.01   # V1 step of one unit, V
+MAX_REPEAT  = 0.95   # largest correlation of the cycle means with the held state's change
+FIT_SKIP    = 4      # cycles after READY left out of the V1 step's fit
 
 # Switching instants (architecture, section 5: at most 12 a period in
 # conversion). Every core node that swings rail to rail in conversion, found
@@ -47,6 +53,13 @@ SWITCHING_NODES = (
     f"xcore.xdac.{name.format(tap)}" for tap in range(1, 5) for name in (
         "m{}a", "m{}b", "m{}f", "d{}", "d{}b", "s{}f", "p{}t", "n{}t", "sink{}", "source{}",
         "xg{}1.net1", "xg{}2.net1")]
+
+# FIR-DAC switch gates, one pair a tap. sink{n} is high when the tap holds a 1
+# (the bit high): it turns on the P side's r to vss and the N side's 2r to
+# vdd. source{n} turns on the other pair. Both are in SWITCHING_NODES, so the
+# transient saves them.
+TAP_NODES = tuple((f"xcore.xdac.sink{tap}", f"xcore.xdac.source{tap}") for tap in range(1, 5))
+
 # An instant opens at a crossing of VDD/2 and holds every crossing of any
 # listed node within one fan-out-of-four delay of sg13g2_inv_1 at typical
 # (45 to 48 ps), so gates that switch one after another count apart once
@@ -77,7 +90,23 @@ def release_time(vdd):
     return math.ceil((T_RAMP * 1.08 / vdd + 50e-6) / 1e-6 - 1e-9) * 1e-6
 
 
-def transient_deck(header, netlist, vdd):
+def trim_code(environment=None):
+    """Bridge trim code of the run: SIGNOFF_TRIM_CODE (signoff writes 3.0 for
+    `--at trim_code=3`), or the centre code when it is not set."""
+    environment = os.environ if environment is None else environment
+    text = environment.get("SIGNOFF_TRIM_CODE")
+    if text is None:
+        return TRIM_CODE
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_TRIM_CODE {text!r} is not a number") from None
+    if value != int(value) or not 0 <= value <= 15:
+        raise MeasureError(f"SIGNOFF_TRIM_CODE {text!r} is not a code from 0 to 15")
+    return int(value)
+
+
+def transient_deck(header, netlist, vdd, code=TRIM_CODE):
     t_release = release_time(vdd)
     first_edge = round((t_release - T_RAMP) / 1e-6)
     t_stop = t_release + (LAST_SEARCH + SETTLE + CONVERT + 2) * PERIOD
@@ -99,6 +128,8 @@ def transient_deck(header, netlist, vdd):
         f".include {header}",
         f".include {netlist}",
         inline(os.path.join(ROOT, "benches", "hutcal_top.inc")),
+        # the include sets the centre code; ngspice keeps a name's last .param
+        f".param trim_code = {code}",
         f".param n_clock = {first_edge + LAST_SEARCH + SETTLE + CONVERT + 4}",
         f".param t_guard = {{t_rel + {LAST_SEARCH - 4.5:g}u}}",
         f".param n_guard = {2 * (SETTLE + CONVERT + 8)}",
@@ -109,15 +140,15 @@ def transient_deck(header, netlist, vdd):
     return "\n".join(text), cost_convert
 
 
-def balance_deck(header, netlist, vdd, common_mode, trim_code=8):
-    """Bridge and FIR-DAC with their outputs held at the measured common mode:
-    the DAC filled with ones, then with zeros."""
-    trims = "\n".join(f"Vtrim{bit} trim{bit} 0 {vdd * ((trim_code >> bit) & 1)}" for bit in range(4))
-    return f"""HUTCAL balance of the bridge and FIR-DAC at the measured common mode
+def balance_deck(header, netlist, vdd, code=TRIM_CODE):
+    """Bridge and FIR-DAC with their outputs held at the design's VDD/3: the
+    DAC filled with ones, then with zeros."""
+    trims = "\n".join(f"Vtrim{bit} trim{bit} 0 {vdd * ((code >> bit) & 1)}" for bit in range(4))
+    return f"""HUTCAL balance of the bridge and FIR-DAC at VDD/3
 .include {header}
 .include {netlist}
 Vdd     vdd   0     {vdd}
-Vcm     cm    0     {common_mode}
+Vcm     cm    0     {vdd / 3:.9g}
 {trims}
 Vsearch search 0    0
 Vbit    bit   0     pwl(0 {vdd} 5.9u {vdd} 6u 0)
@@ -186,14 +217,82 @@ def conversion_figures(table, settle=SETTLE, cycles=CONVERT):
     start, stop = instants[settle], instants[-1]
     inside = (time >= start) & (time <= stop)
     v1 = measure.column(table, "v(xcore.v1p)") - measure.column(table, "v(xcore.v1n)")
+    balance = charge_balance(time, tap_state(table), v1, instants[FIT_SKIP:], settle - FIT_SKIP)
     common_mode = (measure.column(table, "v(xcore.vgp)") + measure.column(table, "v(xcore.vgn)")) / 2
     return {
-        "mean": measure.sinc2_mean(bits),
+        "mean": balance["mean"],
+        "sinc2_mean": measure.sinc2_mean(bits),
+        "v1_step_v": balance["step"],
+        "v1_lag_pct": balance["lag"] * 100,
+        "v1_fit_residual_mv": balance["residual"] * 1e3,
         "common_mode_v": measure.window_mean(time, common_mode, start, stop),
         "idd_ua": -measure.window_mean(time, measure.column(table, "i(vsup)"), start, stop) * 1e6,
         "v1_peak_v": float(np.max(np.abs(v1[inside]))),
         "bits": len(bits),
         "convert_instants_per_period": switching_instants(table, start, stop, supply),
+    }
+
+
+def tap_state(table):
+    """FIR-DAC state from -1 (every tap 0) to +1 (every tap 1): the four taps'
+    switch gates, sink minus source, over the local supply."""
+    supply = measure.column(table, "v(vdd)")
+    total = sum(measure.column(table, f"v({sink})") - measure.column(table, f"v({source})")
+                for sink, source in TAP_NODES)
+    return total / (len(TAP_NODES) * supply)
+
+
+def interval_means(time, value, edges):
+    """Mean of a piecewise-linear waveform over each interval between
+    consecutive edges, integrated exactly."""
+    if edges[0] < time[0] or edges[-1] > time[-1] or np.any(np.diff(edges) <= 0):
+        raise MeasureError(f"cycles {edges[0]:g}..{edges[-1]:g} s lie outside the run or out of order")
+    grid = np.union1d(time, edges)
+    level = np.interp(grid, time, value)
+    area = np.concatenate([[0.0], np.cumsum(np.diff(grid) * (level[1:] + level[:-1]) / 2)])
+    return np.diff(area[np.searchsorted(grid, edges)]) / np.diff(edges)
+
+
+def charge_balance(time, state, v1, edges, start=0):
+    """First integrator's charge balance over the cycles from edges[start]
+    on: the mean DAC state at which V1 would stay put. The V1 step is fitted
+    over every cycle between edges.
+
+    Some of a cycle's charge reaches C_int1 only after the next edge (1.2 %
+    at typical, 1.8 % at 125 C). That charge in flight at an edge is
+    lag * y, with y the state held just before the edge, so V1's change over
+    cycle n is a + step * (x[n] + lag * (y[n] - y[n + 1])), with x the
+    cycle's mean state and a the bridge's share. The balance over the window
+    is its mean state minus V1's change across it over cycles * step, plus
+    the change of the charge in flight between its ends. The fit reaches
+    back before the window because a small input can hold the loop in a
+    tone for tens of cycles, in which the state never changes and tells
+    nothing of the step. Cycles are taken as equally long, which the clock
+    source makes them."""
+    edges = np.asarray(edges, dtype=float)
+    if len(edges) < 5 or not 0 <= start < len(edges) - 1:
+        raise MeasureError(f"{len(edges) - 1} cycles and a window from cycle {start} make no charge balance")
+    means = interval_means(time, state, edges)
+    held = np.interp(edges, time, state)
+    in_flight = held[:-1] - held[1:]
+    levels = np.interp(edges, time, v1)
+    changes = np.diff(levels)
+    if np.ptp(means) < MIN_SPREAD:
+        raise MeasureError(f"the FIR-DAC state spans {np.ptp(means):.3f}, too little to measure the V1 step")
+    if np.ptp(in_flight) == 0 or abs(np.corrcoef(means, in_flight)[0, 1]) > MAX_REPEAT:
+        raise MeasureError("the FIR-DAC state repeats from cycle to cycle, so its lag cannot be told apart")
+    design = np.column_stack([np.ones_like(means), means, in_flight])
+    (share, step, late), *_ = np.linalg.lstsq(design, changes, rcond=None)
+    if abs(step) < MIN_STEP:
+        raise MeasureError(f"the V1 step of one unit is {step:.4g} V, too small for a working integrator")
+    residual = changes - design @ (share, step, late)
+    cycles = len(means) - start
+    drift = (levels[-1] - levels[start]) / (cycles * step)
+    return {
+        "mean": float(np.mean(means[start:]) - drift + late / step * (held[start] - held[-1]) / cycles),
+        "step": float(step),
+        "lag": float(late / step),
+        "residual": float(np.sqrt(np.mean(residual ** 2))),
     }
 
 
@@ -245,16 +344,20 @@ def main(argv=None):
         netlist = os.environ["SIGNOFF_NETLIST"]
         folder = os.environ["SIGNOFF_DIR"]
         vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
+        code = trim_code()
+    except (KeyError, ValueError, MeasureError) as error:
         print(f"convert.py: needs the signoff environment ({error})", file=sys.stderr)
         return 2
     try:
-        deck, cost_convert = transient_deck(header, netlist, vdd)
+        deck, cost_convert = transient_deck(header, netlist, vdd, code)
         run_ngspice(folder, "convert.sp", deck)
-        figures = conversion_figures(measure.read_table(os.path.join(folder, "convert.dat")))
-        run_ngspice(folder, "balance.sp", balance_deck(header, netlist, vdd, figures["common_mode_v"]))
+        run_ngspice(folder, "balance.sp", balance_deck(header, netlist, vdd, code))
+        figures = {"trim_code": code}
+        figures.update(conversion_figures(measure.read_table(os.path.join(folder, "convert.dat"))))
         figures.update(expected_mean(measure.read_table(os.path.join(folder, "balance.dat"))))
         figures["mean_error_pct"] = 100 * abs(figures["mean"] - figures["expected_mean"]) / 2
+        figures["sinc2_error_pct"] = 100 * abs(figures["sinc2_mean"] - figures["expected_mean"]) / 2
+        figures["common_mode_offset_mv"] = (figures["common_mode_v"] - vdd / 3) * 1e3
         figures.update(measure.cost_figures(folder, {
             "search": COST_SEARCH, "convert": cost_convert}, log="convert.log"))
     except (MeasureError, OSError) as error:

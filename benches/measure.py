@@ -20,6 +20,20 @@ VDD_MIN    = 1.08
 SETTLE_TOL = 0.02
 SERVO_V1   = 0.1
 
+# start-up: the final values are the means over the 8 clock periods that
+# end on the CLK falling edge before the search's last strobe, and after each
+# output short of the search 8 us are left unjudged while the first opamp's
+# common mode recovers
+FINAL_WINDOW   = 8e-6
+SHORT_RECOVERY = 8e-6
+
+# channel currents of the bias cell's output mirrors, one for each branch
+BRANCH_CURRENTS = {
+    "ib_op1":  "@n.xcore.xbias.xmp2.nsg13_lv_pmos[ids]",
+    "ib_trim": "@n.xcore.xbias.xmp3.nsg13_lv_pmos[ids]",
+    "ib_op2":  "@n.xcore.xbias.xmp4.nsg13_lv_pmos[ids]",
+}
+
 # cost windows of the search deck in us, inside the reset and search states
 # at every corner (RST_N is released at 67 to 70 us, READY rises after 305 us)
 RESET_WINDOW  = (25, 65)
@@ -94,16 +108,39 @@ def window_mean(time, value, start, stop):
     return float(np.mean(np.interp(grid, time, value)))
 
 
-def settle_time(time, value, start, stop, tolerance=SETTLE_TOL):
-    """Time from start until value last leaves the band of +-tolerance around
-    its final value, the mean over the last microsecond before stop."""
-    final = window_mean(time, value, stop - PERIOD, stop)
-    band = tolerance * abs(final)
-    inside = (time >= start) & (time <= stop)
-    outside = inside & (np.abs(value - final) > band)
-    if not np.any(outside):
+def settle_time(time, value, start, stop, final, judged=None, tolerance=SETTLE_TOL):
+    """Time from start until value enters the band of +-tolerance around
+    final and stays there up to stop, from the samples judged only. Where
+    the last sample outside the band is followed by an unjudged stretch, the
+    node counts as settled at the first judged sample after it."""
+    window = (time >= start) & (time <= stop)
+    if judged is not None:
+        window &= judged
+    index = np.flatnonzero(window)
+    if len(index) < 2:
+        raise MeasureError(f"no samples to judge between {start:g} and {stop:g} s")
+    excess = np.abs(value[index] - final) - tolerance * abs(final)
+    outside = np.flatnonzero(excess > 0)
+    if not len(outside):
         return 0.0
-    return float(time[outside][-1] - start)
+    last = outside[-1]
+    if last == len(index) - 1:
+        return float(stop - start)
+    before, after = index[last], index[last + 1]
+    if after != before + 1:
+        return float(time[after] - start)
+    t0, t1 = time[before], time[after]
+    e0, e1 = excess[last], excess[last + 1]
+    return float(t0 + e0 * (t1 - t0) / (e0 - e1) - start)
+
+
+def rising_edges(time, value, level):
+    """Times at which value rises through level, interpolated linearly."""
+    above = value > level
+    index = np.flatnonzero(~above[:-1] & above[1:])
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
 def sinc2_mean(bits):
@@ -203,6 +240,48 @@ def servo_offset(table, settle=5e-6):
     return -window_mean(time, difference, start, stop)
 
 
+def quiet_samples(time, short, sample, level, t_release, recovery=SHORT_RECOVERY):
+    """Samples that the search leaves alone: every one before the release,
+    and after it none while SHORT or SAMPLE is high or within `recovery`
+    after SHORT falls."""
+    short_high = short > level
+    busy = (time > t_release) & (short_high | (sample > level))
+    falls = time[1:][short_high[:-1] & ~short_high[1:]]
+    for fall in falls[falls > t_release]:
+        busy |= (time >= fall) & (time < fall + recovery)
+    return ~busy
+
+
+def startup_time(table, t_min, t_release, t_ready, supply):
+    """Start-up from t_min: every branch current and both opamp output
+    common modes within SETTLE_TOL of their final values. The finals are
+    the means over FINAL_WINDOW up to the CLK falling edge before the
+    search's last strobe, in the search state that reset also holds, and the
+    window runs from t_min to that edge through every quiet stretch of the
+    search."""
+    time = column(table, "time")
+    signals = {name: column(table, vector) for name, vector in BRANCH_CURRENTS.items()}
+    signals["cm1"] = (column(table, "v(xcore.v1p)") + column(table, "v(xcore.v1n)")) / 2
+    signals["cm2"] = (column(table, "v(xcore.v2p)") + column(table, "v(xcore.v2n)")) / 2
+
+    sample = column(table, "v(sample)")
+    strobes = rising_edges(time, sample, supply / 2)
+    strobes = strobes[(strobes > t_release) & (strobes < t_ready)]
+    if not len(strobes):
+        raise MeasureError("no strobe of the search between the release and READY")
+    stop = strobes[-1] - PERIOD / 2
+    judged = quiet_samples(time, column(table, "v(short)"), sample, supply / 2, t_release)
+    final_window = (time >= stop - FINAL_WINDOW) & (time < stop)
+    if stop - FINAL_WINDOW < t_release or not np.all(judged[final_window]):
+        raise MeasureError(f"the search is not quiet in the {FINAL_WINDOW * 1e6:g} us before its last strobe")
+
+    times = {}
+    for name, value in signals.items():
+        final = window_mean(time, value, stop - FINAL_WINDOW, stop)
+        times[name] = settle_time(time, value, t_min, stop, final, judged)
+    return max(times.values())
+
+
 def search_figures(table):
     time = column(table, "time")
     vdd = column(table, "v(vdd)")
@@ -211,20 +290,10 @@ def search_figures(table):
     t_release = crossing_time(time, column(table, "v(rst_n)"), supply / 2)
     t_ready = crossing_time(time, column(table, "v(ready)"), supply / 2, after=t_release)
 
-    # start-up: every bias and both opamp output common modes
-    signals = {
-        "ib_op1": column(table, "v(xcore.ib_op1)"),
-        "ib_trim": column(table, "v(xcore.ib_trim)"),
-        "ib_op2": column(table, "v(xcore.ib_op2)"),
-        "cm1": (column(table, "v(xcore.v1p)") + column(table, "v(xcore.v1n)")) / 2,
-        "cm2": (column(table, "v(xcore.v2p)") + column(table, "v(xcore.v2n)")) / 2,
-    }
-    startup = max(settle_time(time, value, t_min, t_release) for value in signals.values())
-
     return {
         "cycles": (t_ready - t_release) / PERIOD,
         "offset_uv": servo_offset(table) * 1e6,
-        "startup_us": startup * 1e6,
+        "startup_us": startup_time(table, t_min, t_release, t_ready, supply) * 1e6,
         "code": found_code(table, supply, time[-1]),
     }
 

@@ -45,9 +45,13 @@ set xtrtol=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
+
+* the bias branches' currents are the channel currents of the bias cell's
+* output mirrors, which PSP reports as the operating-point value ids
 save v(vdd) v(clk) v(rst_n) v(ready) v(search) v(short) v(sample) v(bit) v(servo)
 + v(xcore.vgp) v(xcore.vgn) v(xcore.v1p) v(xcore.v1n) v(xcore.v2p) v(xcore.v2n)
-+ v(xcore.ib_op1) v(xcore.ib_trim) v(xcore.ib_op2)
++ @n.xcore.xbias.xmp2.nsg13_lv_pmos[ids] @n.xcore.xbias.xmp3.nsg13_lv_pmos[ids]
++ @n.xcore.xbias.xmp4.nsg13_lv_pmos[ids]
 + v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 
 * cost marks in us: the reset state from 25 to 65, the search state from 80
@@ -70,6 +74,6 @@ echo "cost mark 300"
 rusage tranpoints traniter
 resume
 show all : w > devices.txt
-wrdata search.dat v(vdd) v(clk) v(rst_n) v(ready) v(search) v(short) v(sample) v(bit) v(servo) v(xcore.vgp) v(xcore.vgn) v(xcore.v1p) v(xcore.v1n) v(xcore.v2p) v(xcore.v2n) v(xcore.ib_op1) v(xcore.ib_trim) v(xcore.ib_op2) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+wrdata search.dat v(vdd) v(clk) v(rst_n) v(ready) v(search) v(short) v(sample) v(bit) v(servo) v(xcore.vgp) v(xcore.vgn) v(xcore.v1p) v(xcore.v1n) v(xcore.v2p) v(xcore.v2n) @n.xcore.xbias.xmp2.nsg13_lv_pmos[ids] @n.xcore.xbias.xmp3.nsg13_lv_pmos[ids] @n.xcore.xbias.xmp4.nsg13_lv_pmos[ids] v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 .endc
 .end

@@ -37,7 +37,10 @@ X1       vdd 0 ib_op ib_trim inp inn outp outn search short
 * One DC sweep of V(x) first ramps the integrating current up to 10 uA
 * (x from 0 to 0.1) and then pulls the outputs apart (x above 0.1), so that
 * every point starts from the one before. The servo holds the input common
-* mode at VDD/3 and sets V(outp)-V(outn) near the requested level.
+* mode at VDD/3 and sets V(outp)-V(outn) near the requested level, up to
+* 1.2 V or VDD, whichever is lower. An output driven to its rail is pushed
+* past it by the ideal load, where Newton fails and ngspice falls back to a
+* transient operating point (at 1.32 V from a requested 1.28 V).
 Vx       x        0        0
 Vpol     pol      0        1
 Vdir     dir      0        1
@@ -63,11 +66,15 @@ let high_worst = 0
 let low_ok = 0
 let high_ok = 0
 let high_gap = 0
+let x_end = 1.3
+if @vdd[dc] < 1.2
+  let x_end = 0.1 + @vdd[dc]
+end
 foreach polarity 1 -1
   foreach direction 1 -1
     alter Vpol dc=$polarity
     alter Vdir dc=$direction
-    dc Vx 0 1.3 0.005
+    dc Vx 0 $&x_end 0.005
     let v1 = v(outp) - v(outn)
     let vin = v(inp) - v(inn)
     let n = length(v1)

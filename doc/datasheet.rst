@@ -28,7 +28,8 @@ The pins are listed below.
      - 1.08 to 1.32 V, one supply for the analog core and the logic
    * - IBIAS
      - input
-     - 1 uA sourced into the pin
+     - 1 uA sourced into the pin; after the search it must hold within 1 % over temperature and
+       supply, because the offset trim's step is IBIAS/64 times a resistor
    * - CLK
      - input
      - 1 MHz, 50 % duty
@@ -252,65 +253,115 @@ CI run's typical search and convert runs.
 The accuracy and resolution rows come from the sensor model (model/sensor.py), which takes every
 parameter from block simulations that the model bench (benches/model.py) runs at the corner and
 mismatch sample being judged, with opamp1 and trim_dac extracted and the bridge, FIR-DAC and bias
-from their schematics. Three decks run for each part (model/blocks.py):
+from their schematics. Three decks run for each part, and a fourth in the nominal run
+(model/blocks.py):
 
 - The trim deck holds the bridge at each of the 16 trim codes, and one FIR-DAC all ones and one all
   zeros, at VDD/3 and 25 C. The code whose mean lies nearest the nominal part's mean is chosen, as
   the production test would choose it.
 - The sensor deck makes the search at 25 C in the real search set-up, with the taps shorted, the
   inputs on the Kelvin tie and the half-step source on, and decides each bit by the logic's rule from
-  the sign of the opamp's DC output. With the found code held it then sweeps the conversion set-up
-  from -40 to 125 C in steps of 5 C. A servo holds the opamp's output near zero, so the virtual
-  grounds sit at the opamp's own balance, and the currents of the bridge, the FIR-DAC and the
-  leakage into the integrator are read at those voltages. The switches' resistance and its TC and
-  the junction leakage are in these currents, because the cells are transistors. The open-loop gain
-  and the MIM capacitance are read at the corner's temperature.
-- The noise deck refers the noise of the conversion set-up to a differential test current at the
-  virtual grounds, from 1 Hz to 500 kHz (.noise, without KLU).
+  the sign of the opamp's DC output. Each decision is echoed to the log, and the found code is read
+  from those lines. With the found code held the deck then sweeps the conversion set-up from -40 to
+  125 C in steps of 5 C. A servo holds the opamp's output near zero, so the virtual grounds sit at
+  the opamp's own balance, and the currents of the bridge, the FIR-DAC and the leakage into the
+  integrator are read at those voltages. The switches' resistance and its TC and the junction leakage
+  are in these currents, because the cells are transistors. The open-loop gain and the MIM
+  capacitance are read at the corner's temperature.
+- The conversion deck refers the noise of the conversion set-up to a differential test current at
+  the virtual grounds, from 1 Hz to 500 kHz (.noise, without KLU, which breaks .noise), at the found
+  search code and at the trim DAC's codes 0 and 127. It also repeats the temperature sweep with
+  IBIAS 1 % above and 1 % below its value in the search, the found code held.
+- The residual deck (nominal run only) sweeps the half-step part of section 6.2 at both of its
+  neighbouring trim codes, with the main part's found code held. The search runs with the bridge
+  switched out, so the part's rsil sheet does not reach it.
+
+The decks after the sensor deck start every operating point from the sensor deck's last point of
+its sweep, given as .nodeset cards. An operating point solved from zero takes about a thousand
+iterations of gmin stepping in these decks, against 10 to 20 from that point. The noise spectra
+came out the same within 3e-7, and the bridge and FIR-DAC currents of the sweeps within 1e-8, either
+way. Where the circuit differs more (the trim
+DAC at code 127, the other trim code of the half-step part) ngspice falls back to gmin stepping.
 
 In conversion the loop balances the current into each virtual ground, so the share s of ones obeys
 I_bridge - I_leak + s I_ones + (1 - s) I_zeros + G V1 / A0 = 0, and the loop input is u = 2 s - 1.
 The discrete-time loop of model/loop.py, with the part's first-stage gain a1 and the leak that the
 opamp's finite gain gives (T G / (A0 C_int1)), converts u over 10,000 bits with a sinc-squared
-filter. The nominal runs use the corner's sheet resistances. Each mismatch sample draws the rsil,
-rhigh and rppd sheets on their own from the kit's one-sigma spread (4.67, 8.33 and 3.3 %), held
-inside three sigma, because the kit's corners move them together.
+filter. The nominal runs use the corner's sheet resistances, which the kit's cornerRES.lib sets for
+res_typ, res_wcs and res_bcs (rsh_rsil, rsh_rhigh and rsh_rppd), and the deck overrides those
+parameters for any other part. Each mismatch sample draws the rsil, rhigh and rppd sheets on their
+own around the corner's values, from the kit's one-sigma spread (4.67, 8.33 and 3.3 %), held inside
+three sigma, because the kit's corners move them together. The draw is seeded by the sample and by
+the corner's name through a CRC-32, so it differs between corners and is the same in every run.
 
 Temperature is read in two steps (design review, D6). The part's bitstream mean is mapped onto the
-nominal part's mean by a least-squares first-order fit over the 34 temperatures, and the fixed
-fourth-order polynomial of the nominal part gives temperature. The polynomial and the trim target are
-in model/nominal.py, which ``make model-nominal`` writes from the typical corner with the centre trim
-code. The fit over the whole range is the best that a two-point calibration can approach.
+nominal part's mean by a first-order fit, and the fixed fourth-order polynomial of the nominal part
+gives temperature. The polynomial and the trim target are in model/nominal.py, which
+``make model-nominal`` writes from the typical corner with the centre trim code. The
+temperature_error row assumes the least-squares fit over the 34 temperatures of the sweep. A
+production test can only make a two-point calibration, which maps the part's means at two
+temperatures exactly onto the nominal part's, so the bench also prints the worst error after
+calibrations at -40 and 125 C and at 25 and 125 C. No row judges those two figures.
 
 6.2 Accuracy
 ~~~~~~~~~~~~
 
-The worst temperature error over -40 to 125 C after the fit is listed below for each corner, from
-the CI run, with the search made at 25 C.
+The temperature_error figure is the worst error over -40 to 125 C after the least-squares fit, with
+the search made at 25 C, over these cases of the part being judged:
+
+- the part itself;
+- the part with IBIAS 1 % above and 1 % below its value in the search, fitted at the search's IBIAS
+  and read at the moved one (the pin requirement of section 2);
+- in the nominal run of every corner, a part whose rsil arms are scaled so that the production
+  test's target lies halfway between two trim codes, read once with each. Ten random parts rarely
+  come near a half-step residual, which is the largest item of the accuracy budget.
+
+The figures are listed below for each corner, from the model runs build/model/t4_typical,
+build/model/slow_cold and build/model/fast_hot of 2026-12-21. The two-point columns are the worst
+over the same cases.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Nominal part
-     - Ten samples
-     - Trim codes chosen
-     - Offset drift over temperature, samples
+     - Part (trim code)
+     - IBIAS +-1 %
+     - Half step, lower and upper code
+     - Least squares, row figure
+     - Two points, -40 and 125 C
+     - Two points, 25 and 125 C
    * - typical
-     - 0.016 C (code 8)
-     - 0.022 to 0.173 C
-     - 2 to 10
-     - 9 to 117 uV
+     - 0.016 C (8)
+     - 0.016 C
+     - 0.152 and 0.128 C (7, 8)
+     - 0.152 C
+     - 0.213 C
+     - 0.314 C
    * - slow_cold
-     - 0.100 C (code 10)
-     - 0.023 to 0.152 C
-     - 2 to 10
-     - 3 to 93 uV
+     - 0.100 C (10)
+     - 0.100 C
+     - 0.122 and 0.159 C (9, 10)
+     - 0.159 C
+     - 0.261 C
+     - 0.384 C
    * - fast_hot
-     - 0.135 C (code 5)
-     - 0.023 to 0.189 C
-     - 2 to 10
-     - 14 to 138 uV
+     - 0.135 C (5)
+     - 0.135 C
+     - 0.166 and 0.115 C (5, 6)
+     - 0.166 C
+     - 0.236 C
+     - 0.288 C
+
+The nominal parts' search ends at code 64, where the trim carries no current, so a change of IBIAS
+moves nothing. A part whose offset needs the largest correction (about 4 mV) moves by about 40 uV,
+or 0.02 C, for 1 % of IBIAS. The half-step residual is the largest case at every corner. A two-point
+calibration leaves more than the least-squares fit on every curve above, and a calibration at 25
+and 125 C exceeds 0.3 C at typical and slow_cold, so the 0.3 C of the row holds for the least-squares
+fit only.
+
+Ten mismatch samples at fast_hot (run build/model/fast_hot_samples) gave 0.044 to 0.178 C, with
+trim codes 3 to 7 and search codes 53 to 76. The IBIAS drift added at most 0.004 C to any of them,
+and the two-point calibrations left at most 0.254 C (-40 and 125 C) and 0.314 C (25 and 125 C).
 
 The curves below are the model's bitstream mean and its error after the fit at each corner, the
 nominal part in bold and the ten samples thin. Both come from ``doc/plots.py`` on the CI run's
@@ -322,48 +373,90 @@ model runs.
 .. image:: error_vs_temperature.png
    :width: 70 %
 
-``make accuracy-sweep`` runs the model at typical over the three-sigma corners of the sheet spread
-(rsil +-14 %, rhigh +-25 %, rppd +-10 %) and over a trim residual of +-2.7 % at the centre code.
-doc/accuracy_sweep.rst holds its table. On commit 965146d the worst spread corner gave 0.151 C (rsil at its
-typical value, rhigh -25 %), and the trim residual gave -0.157 and +0.130 C, inside the 0.15 C that
-the plan budgets for it, so the linear sum of the plan's other items keeps the row.
+``make accuracy-sweep`` runs the model at typical, slow_cold and fast_hot over the three-sigma
+corners of the sheet spread around each corner's own sheets (rsil +-14 %, rhigh +-25 %, rppd
++-10 %), each part trimmed as production would, and over the half-step part, and writes
+doc/accuracy_sweep.rst. In the run recorded there, the worst least-squares error of a part with its
+trim inside the range was 0.152 C at typical, 0.159 C at slow_cold and 0.166 C at fast_hot, each
+from the half-step part. Where one sheet's three-sigma draw goes against the corner's own shift
+(rsil -14 % and rhigh +25 % at slow_cold, rsil +14 % and rhigh -25 % at fast_hot) the arm ratio lies
+beyond the 16 trim codes, whose range of 0.66 to 1.45 is set for three sigma about the typical
+sheets. Such a part stops at code 15 or 0 and reads -0.506 C or +0.668 C. Its rhigh lies 6.75 or
+5.25 sigma from the typical sheet, because the kit's corner already holds three sigma of the same
+spread. With the trim inside its range, the two-point calibrations left at most 0.216, 0.261 and
+0.236 C (-40 and 125 C) and 0.320, 0.384 and 0.288 C (25 and 125 C) at the three corners.
 
 6.3 Resolution
 ~~~~~~~~~~~~~~
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the noise of the
-clocked circuit is an estimate: the .noise spectrum of the conversion set-up at its DC operating
-point drives the discrete-time loop as an input current, from a fixed seed. The resolution is the rms
-of consecutive 10 ms sinc-squared conversions, each 1 s record taken about its own mean, pooled over
-eight records. It is listed below at each corner, from the CI run.
+The resolution is the rms of consecutive 10 ms sinc-squared conversions about the mean of a 1 s
+record of 100 conversions. ngspice has no periodic noise analysis and its devices are silent in
+transient, so the noise of the clocked circuit is an estimate from the .noise spectrum of the
+conversion set-up at its DC operating point. The figure is the expected value from that spectrum,
+not a seeded run::
+
+    var = N / (N - 1) * integral of S(f) |H(f)|^2 (1 - |D(f)|^2) df
+
+where S is the noise current referred to the loop input (twice the test source's density, over half
+the DAC span), H the response of one conversion's triangular weights over 10,000 bits, D the mean
+of the record's N = 100 conversions, and the integral runs to 500 kHz. Below the spectrum's lowest
+point (1 Hz) the flicker noise is continued at its own slope, fitted over the first decade, and
+integrated. The loop's own quantisation, from a noiseless run of the loop at the part's input, is
+added. The figure depends on the record length: at typical it is 3.71, 4.84, 5.82 and 6.67 mK for
+records of 0.1, 1, 10 and 100 s. The conversion set-up is simulated at the found search code and at
+the trim DAC's codes 0 and 127, because the bias cell's noise reaches the input through the trim in
+proportion to the code's distance from 64, and the worst of the three is the figure. A seeded run of
+the loop with noise synthesised from the spectrum, two records of 1 s, is printed as a check
+(resolution_check_mk); one record scatters by about 7 %.
+
+The figures are listed below for each corner, from the same model runs as section 6.2.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Resolution
-     - Noise current at 1 Hz, referred to the test source
+     - Resolution, row figure
+     - Found code (64)
+     - Code 0
+     - Code 127
+     - Seeded check
+     - Noise current at 1 Hz
      - Sensitivity of the mean
    * - typical
-     - 4.46 mK
+     - 4.89 mK
+     - 4.84 mK
+     - 4.89 mK
+     - 4.89 mK
+     - 4.89 mK
      - 62 pA/sqrt(Hz)
      - 0.00450 /K
    * - slow_cold
-     - 4.36 mK
+     - 4.80 mK
+     - 4.72 mK
+     - 4.80 mK
+     - 4.79 mK
+     - 4.78 mK
      - 52 pA/sqrt(Hz)
      - 0.00473 /K
    * - fast_hot
-     - 4.43 mK
+     - 4.83 mK
+     - 4.80 mK
+     - 4.83 mK
+     - 4.83 mK
+     - 4.85 mK
      - 85 pA/sqrt(Hz)
      - 0.00508 /K
 
-At typical, in the 1 to 10 Hz band, opamp1's input pair gives 50 % of the noise power, its
-common-mode injectors 32 %, its folding sinks 12 % and its loads 4 %, while the bridge and FIR-DAC
-resistors give about 2 % (run build/model_n3 of 2026-12-21, the same design). The curve below gives
-the resolution against the conversion time at typical, from the CI run's typical model run with four
-records a point, so it scatters by several per cent about the table's eight-record figure (4.78
-against 4.46 mK at 10 ms). Beyond about 5 ms the flicker noise dominates and a longer conversion
-gains little: 7.5 mK at 1 ms, 5.1 mK at 5 ms and 4.2 mK at 50 ms.
+The quantisation adds 0.07 mK at typical and 0.02 mK at the other corners. The mismatch moves the
+noise as well: the ten samples at fast_hot of section 6.2 gave 4.62 to 5.08 mK, and two of them
+exceed 5 mK, which the resolution row, judged on the nominal part, does not see. The flicker noise's slope
+at 1 Hz is -1.00 at every corner. At typical, in the 1 to 10 Hz band, opamp1's input pair gives 50 %
+of the noise power, its common-mode injectors 32 %, its folding sinks 12 % and its loads 4 %, while
+the bridge and FIR-DAC resistors give about 2 % (run build/model_n3 of 2026-12-21, the same design).
+The curve below gives the expected resolution against the conversion time at typical, with a 1 s
+record and without the quantisation. Beyond about 5 ms the flicker noise dominates and a longer
+conversion gains little: 5.9 mK at 1 ms, 5.2 mK at 5 ms and 4.0 mK at 50 ms (run
+build/model/t4_typical).
 
 .. image:: resolution_vs_time.png
    :width: 60 %

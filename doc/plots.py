@@ -136,19 +136,18 @@ def resolution_plot(folder, run, out):
     curve, noise = read(os.path.join(folder, "curve.dat")), read(os.path.join(folder, "noise.dat"))
     temperature = 25.0
     sensitivity = float(np.interp(temperature, curve["temp"], np.gradient(curve["mean"], curve["temp"])))
-    u = float(np.interp(temperature, curve["temp"], curve["u"]))
-    a1, leak = printed(folder, "a1"), printed(folder, "leak_ppm") * 1e-6
     span = -printed(folder, "span_ua") * 1e-6
     frequency, density = list(noise.values())[0], noise["inoise_spectrum"]
-    values = [sensor.resolution(u, sensitivity, a1, leak, frequency, density, span, records=4,
-                                bits=int(milliseconds * 1000)) * 1e3 for milliseconds in CONVERSION_MS]
+    values = [sensor.resolution(sensitivity, frequency, density, span, bits=int(milliseconds * 1000)) * 1e3
+              for milliseconds in CONVERSION_MS]
     fig, axis = plt.subplots(figsize=(6, 3.6))
     axis.loglog(CONVERSION_MS, values, "o-")
     axis.axhline(5, ls="--", lw=0.6, color="gray")
     axis.axhline(1, ls=":", lw=0.6, color="gray")
     axis.set_xlabel("conversion time (ms)")
     axis.set_ylabel("resolution (mK rms)")
-    axis.set_title(f"Resolution at typical, model with noise from .noise (an estimate), {run}", fontsize=8)
+    axis.set_title(f"Resolution at typical, expected value from .noise at the found code (an estimate), 1 s record, {run}",
+                   fontsize=7)
     fig.tight_layout()
     fig.savefig(out, dpi=80)
     return dict(zip(CONVERSION_MS, values))

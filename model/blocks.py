@@ -26,14 +26,13 @@ G_SERVO      = 200e-6
 CM_STEP      = 0.02       # virtual-ground step for the node conductance
 NOISE_BAND   = (1.0, 5e5)
 NOISE_POINTS = 5          # a decade
+NOISE_CODES  = (0, 127)   # trim DAC end codes, beside the found code
+IBIAS        = 1e-6
+IBIAS_DRIFT  = 0.01       # after the search, either way
 
-# sheet resistance of the kit's resistors, and its one-sigma spread from the
-# kit's statistical models (one third of the corner range)
-SHEET = {
-    "rsil":  {"typical": 7.0,  "sigma": 0.0467},
-    "rhigh": {"typical": 1360, "sigma": 0.0833},
-    "rppd":  {"typical": 260,  "sigma": 0.033},
-}
+# one-sigma spread of each sheet resistance from the kit's statistical
+# models (one third of the corner range), relative to the corner's value
+SHEET_SIGMA = {"rsil": 0.0467, "rhigh": 0.0833, "rppd": 0.033}
 
 
 class SimulationError(Exception):
@@ -51,8 +50,42 @@ def sheet_lines(sheets):
     return "\n".join(f".param rsh_{name} = {value:.6g}" for name, value in sheets.items())
 
 
+def corner_sheets(header):
+    """Sheet resistances that the header's section of the kit's cornerRES.lib
+    sets (rsh_rsil, rsh_rhigh, rsh_rppd), which sheet_lines overrides."""
+    try:
+        with open(header) as handle:
+            text = handle.read()
+        match = re.search(r"^\s*\.lib\s+(\S*cornerRES\.lib)\s+(\S+)", text, flags=re.M | re.I)
+        if not match:
+            raise SimulationError(f"{header} loads no section of cornerRES.lib")
+        library, section = match.groups()
+        with open(library) as handle:
+            body = re.search(rf"^\s*\.lib\s+{re.escape(section)}\s*$(.*?)^\s*\.endl",
+                             handle.read(), flags=re.M | re.S | re.I)
+    except OSError as error:
+        raise SimulationError(f"corner sheets: {error}") from None
+    if not body:
+        raise SimulationError(f"{library} has no section {section}")
+    sheets = {}
+    for name in SHEET_SIGMA:
+        value = re.search(rf"^\s*\.param\s+rsh_{name}\s*=\s*([0-9.eE+-]+)\s*$", body.group(1), flags=re.M | re.I)
+        if not value:
+            raise SimulationError(f"section {section} of {library} sets no rsh_{name}")
+        sheets[name] = float(value.group(1))
+    return sheets
+
+
 def trim_sources(vdd, code):
     return "\n".join(f"Vtrim{bit}  trim{bit} 0  {vdd * ((code >> bit) & 1)}" for bit in range(4))
+
+
+def trim_alters(vdd, code):
+    return [f"alter vtrim{bit} dc = {vdd * ((code >> bit) & 1)}" for bit in range(4)]
+
+
+def code_alters(vdd, code):
+    return [f"alter vcode{bit} dc = {vdd * ((code >> bit) & 1)}" for bit in range(CODE_BITS)]
 
 
 def dac_state(instance, ones, vdd):
@@ -153,6 +186,16 @@ def read_trim(folder):
 # Sensor deck
 # ============================================================================
 
+SWEEP_NODES = ("v(vgp) v(vgn) v(v1p) v(v1n) i(vbrp) i(vbrn) i(vzerop) i(vzeron) "
+               "i(vonep) i(vonen) i(vleakp) i(vleakn)")
+SWEEP = f"dc temp {TEMPERATURES[0]:g} {TEMPERATURES[-1]:g} {TEMPERATURES[1] - TEMPERATURES[0]:g}"
+# from the operating point's own 125 C; from -40 C ngspice falls back to gmin stepping
+SWEEP_DOWN = f"dc temp {TEMPERATURES[-1]:g} {TEMPERATURES[0]:g} {TEMPERATURES[0] - TEMPERATURES[1]:g}"
+OPERATING_POINT = "conversion.ic"
+NODESET = "conversion_nodeset.spice"
+SENSOR_ONLY = (".ic v(capa)", ".ic v(xcap.")
+
+
 def core_lines(vdd, sheets, trim_code, code=None):
     """Bias, first integrator, bridge and FIR-DAC on the virtual grounds,
     and a second FIR-DAC held all ones at copies of their voltages. The
@@ -167,7 +210,7 @@ def core_lines(vdd, sheets, trim_code, code=None):
 
 * supplies, bias input and mode pins
 Vdd     vdd    0  {vdd}
-Ibias   vdd    ibias  1u
+Ibias   vdd    ibias  {IBIAS:g}
 Vsearch search 0  {search}
 Vshort  short  0  0
 Vph1    ph1    0  {vdd}
@@ -214,16 +257,17 @@ Iin     vgn    vgp  dc 0 ac 1
 def sensor_deck(header, netlist, vdd, sheets, trim_code, search_temp, gain_temp):
     """The search at search_temp, made by the same rule as the logic, then
     the conversion set-up swept over temperature with the found code held,
-    then the open-loop gain and the MIM capacitance at gain_temp."""
+    and its last point written for the decks that follow, then the
+    open-loop gain and the MIM capacitance at gain_temp. The AC analysis
+    leaves its small-signal solution in the node vector, so the point is
+    written before it."""
+    # each decision is echoed, so the found code needs no further solution
     search = []
     for bit in reversed(range(CODE_BITS)):
         search += [f"alter vcode{bit} dc = {vdd}", f"dc temp {search_temp} {search_temp} 1",
                    # positive output: the code under test is too high
-                   "if v(v1p) > v(v1n)", f"alter vcode{bit} dc = 0", "end"]
-    search += [f"dc temp {search_temp} {search_temp} 1",
-               "print " + " ".join(f"v(code{bit})" for bit in range(CODE_BITS))]
-    nodes = ("v(vgp) v(vgn) v(v1p) v(v1n) i(vbrp) i(vbrn) i(vzerop) i(vzeron) "
-             "i(vonep) i(vonen) i(vleakp) i(vleakn)")
+                   "if v(v1p) > v(v1n)", f"alter vcode{bit} dc = 0", f"echo decision{bit} = 0",
+                   "else", f"echo decision{bit} = 1", "end"]
     return f"""HUTCAL model: search, conversion set-up over temperature and gain
 .include {header}
 .include {netlist}
@@ -245,8 +289,9 @@ option numdgt=9
 * conversion set-up
 alter vsearch dc = 0
 alter vservo dc = 1
-dc temp {TEMPERATURES[0]:g} {TEMPERATURES[-1]:g} {TEMPERATURES[1] - TEMPERATURES[0]:g}
-wrdata sweep.dat {nodes}
+{SWEEP}
+wrdata sweep.dat {SWEEP_NODES}
+wrnodev {OPERATING_POINT}
 
 * open-loop gain at 1 Hz, below the opamp's first pole, and the capacitance
 option temp = {gain_temp}
@@ -259,22 +304,96 @@ print gain[0] unit_cap[3]
 """
 
 
-def noise_deck(header, netlist, vdd, sheets, trim_code, code, noise_temp):
-    """The conversion set-up with the found code, and the noise current
-    referred to the virtual grounds. No KLU, which breaks .noise."""
-    return f"""HUTCAL model: noise of the conversion set-up
+def noise_table(codes, code):
+    """noise.dat for the found code, the first, and noise_codeN.dat else."""
+    return "noise.dat" if code == codes[0] else f"noise_code{code}.dat"
+
+
+def write_nodeset(folder):
+    """The sensor deck's conversion operating point at 125 C as .nodeset
+    cards, without the capacitance test's nodes. Every later deck of the
+    part starts its operating points from it, which takes 10 to 20
+    iterations at any temperature of the sweep in place of about a
+    thousand of gmin stepping. Where the circuit differs more (another
+    trim code) ngspice falls back to gmin stepping and reaches the same
+    point."""
+    try:
+        with open(os.path.join(folder, OPERATING_POINT)) as handle:
+            cards = [line.replace(".ic ", ".nodeset ", 1) for line in handle
+                     if line.startswith(".ic ") and not line.startswith(SENSOR_ONLY)]
+    except OSError:
+        raise SimulationError("sensor deck: no operating point written") from None
+    if len(cards) < 10:
+        raise SimulationError(f"sensor deck: {len(cards)} nodes in the operating point")
+    with open(os.path.join(folder, NODESET), "w") as handle:
+        handle.writelines(cards)
+    return NODESET
+
+
+def conversion_deck(header, netlist, vdd, sheets, trim_code, code, noise_codes, temp, ibias_drift=False):
+    """The conversion set-up with the found search code, from the sensor
+    deck's operating point: the noise current referred to the virtual
+    grounds at each of noise_codes in turn (the found one first, if any),
+    and with ibias_drift the temperature sweep with IBIAS moved either way
+    after the search. No KLU, which breaks .noise."""
+    def noise(codes):
+        steps = []
+        for each in codes:
+            steps += code_alters(vdd, each)
+            steps += [f"noise v(v1p,v1n) iin dec {NOISE_POINTS} {NOISE_BAND[0]:g} {NOISE_BAND[1]:g}",
+                      "setplot previous", f"wrdata {noise_table(noise_codes, each)} inoise_spectrum"]
+        return steps
+
+    steps = noise(noise_codes[:2])
+    if ibias_drift:
+        steps += code_alters(vdd, code)
+        for name, sign in (("up", 1), ("down", -1)):
+            steps += [f"alter ibias dc = {IBIAS * (1 + sign * IBIAS_DRIFT):.6g}", SWEEP_DOWN,
+                      f"wrdata sweep_ibias_{name}.dat {SWEEP_NODES}"]
+        steps += [f"alter ibias dc = {IBIAS:g}"]
+    # the farthest code last: its operating point misses the nodeset
+    if noise_codes[2:]:
+        steps += [f"option temp = {temp}"] + noise(noise_codes[2:])
+    return f"""HUTCAL model: noise and IBIAS drift of the conversion set-up
 .include {header}
 .include {netlist}
 {core_lines(vdd, sheets, trim_code, code)}
-.temp {noise_temp}
+.temp {temp}
 .options rshunt=1e12
+.include {NODESET}
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-noise v(v1p,v1n) iin dec {NOISE_POINTS} {NOISE_BAND[0]:g} {NOISE_BAND[1]:g}
-setplot previous
-wrdata noise.dat inoise_spectrum
+{chr(10).join(steps)}
+.endc
+.end
+"""
+
+
+# ============================================================================
+# Residual deck
+# ============================================================================
+
+def residual_deck(header, netlist, vdd, sheets, trim_codes, code):
+    """The conversion set-up of one part with the found search code held,
+    swept over temperature at each bridge trim code in turn, from the
+    operating point of the part whose sensor deck ran in the same folder."""
+    steps = []
+    for trim_code in trim_codes:
+        steps += trim_alters(vdd, trim_code)
+        steps += [SWEEP_DOWN, f"wrdata residual{trim_code}.dat {SWEEP_NODES}"]
+    return f"""HUTCAL model: conversion set-up at neighbouring trim codes
+.include {header}
+.include {netlist}
+{core_lines(vdd, sheets, trim_codes[0], code)}
+.options klu rshunt=1e12
+.include {NODESET}
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+{chr(10).join(steps)}
 .endc
 .end
 """
@@ -301,36 +420,56 @@ def printed_values(log, name):
     return values
 
 
-def read_sensor(folder, log, vdd):
-    """Found code, temperature sweep, open-loop gain and MIM capacitance
-    from the sensor deck."""
+def read_sweep(folder, name):
+    """One conversion set-up sweep over TEMPERATURES, rising, whichever way
+    it ran."""
+    sweep = read_columns(os.path.join(folder, name))
+    temperature = next(iter(sweep.values()))
+    if len(temperature) == len(TEMPERATURES) and np.allclose(temperature[::-1], TEMPERATURES):
+        sweep = {key: values[::-1] for key, values in sweep.items()}
+        temperature = next(iter(sweep.values()))
+    if len(temperature) != len(TEMPERATURES) or not np.allclose(temperature, TEMPERATURES):
+        raise SimulationError(f"{name}: the sweep did not cover every temperature")
+    return sweep
+
+
+def read_sensor(folder, log):
+    """Found code from the echoed decisions, temperature sweeps, open-loop
+    gain and MIM capacitance from the sensor deck."""
     code = 0
     for bit in range(CODE_BITS):
-        values = printed_values(log, f"v(code{bit})")
-        if len(values) != 1:
-            raise SimulationError(f"sensor deck: code bit {bit} printed {len(values)} times")
-        code |= (values[0] > vdd / 2) << bit
+        values = printed_values(log, f"decision{bit}")
+        if len(values) != 1 or values[0] not in (0.0, 1.0):
+            raise SimulationError(f"sensor deck: decision {bit} printed as {values}")
+        code |= int(values[0]) << bit
 
-    sweep = read_columns(os.path.join(folder, "sweep.dat"))
-    temperature = next(iter(sweep.values()))
-    if len(temperature) != len(TEMPERATURES) or not np.allclose(temperature, TEMPERATURES):
-        raise SimulationError("sensor deck: the sweep did not cover every temperature")
-
+    sweep = read_sweep(folder, "sweep.dat")
     gain, unit_cap = printed_values(log, "gain[0]"), printed_values(log, "unit_cap[3]")
     if len(gain) != 1 or len(unit_cap) != 1 or not 1e2 < gain[0] < 1e7 or not 1e-12 < unit_cap[0] < 1e-10:
         raise SimulationError(f"sensor deck: gain {gain} and unit capacitance {unit_cap} out of reach")
-    return {"code": code, "temperature": temperature, "sweep": sweep,
+    return {"code": code, "temperature": next(iter(sweep.values())), "sweep": sweep,
             "gain": gain[0], "unit_cap": unit_cap[0]}
 
 
-def read_noise(folder):
-    """Noise current density referred to the test source, in A/sqrt(Hz)."""
-    noise = read_columns(os.path.join(folder, "noise.dat"))
-    frequency = next(iter(noise.values()))
-    density = noise.get("inoise_spectrum")
-    if density is None or len(frequency) < 10 or np.any(density <= 0):
-        raise SimulationError("noise deck: no input noise spectrum")
-    return {"noise_frequency": frequency, "noise_density": density}
+def read_drift(folder):
+    """Sweeps with IBIAS moved up and down, by the sign of the move."""
+    return {sign: read_sweep(folder, f"sweep_ibias_{name}.dat") for name, sign in (("up", 1), ("down", -1))}
+
+
+def read_noise(folder, codes):
+    """Noise current density referred to the test source, in A/sqrt(Hz), at
+    each search code, on one frequency scale."""
+    frequency, densities = None, {}
+    for code in codes:
+        noise = read_columns(os.path.join(folder, noise_table(codes, code)))
+        scale = next(iter(noise.values()))
+        density = noise.get("inoise_spectrum")
+        if density is None or len(scale) < 10 or np.any(density <= 0):
+            raise SimulationError(f"noise deck: no input noise spectrum at code {code}")
+        if frequency is not None and (len(scale) != len(frequency) or not np.allclose(scale, frequency)):
+            raise SimulationError(f"noise deck: code {code} has its own frequencies")
+        frequency, densities[code] = scale, density
+    return {"noise_frequency": frequency, "noise_density": densities[codes[0]], "noise_codes": densities}
 
 
 # ============================================================================
