@@ -7,9 +7,10 @@ they gave. Prints the worst temperature error after the fit, the
 resolution of 10 ms conversions and the figures behind them.
 
 The temperature error is the worst of the part itself, the part with
-IBIAS moved by 1 % either way after its search, and, in the nominal run,
-a part whose arm ratio lies half a trim step off, read with both
-neighbouring codes. The resolution is the worst of the noise at the
+IBIAS moved by 1 % either way after its search, and the same part with
+its arm ratio moved to lie half a trim step off, read with both
+neighbouring codes. Every run carries the half-step case, because the row
+judges the mismatch samples alone. The resolution is the worst of the noise at the
 found search code and at the trim DAC's end codes.
 
 SIGNOFF_TRIM_CODE (`--at trim_code=N`) forces the bridge trim code. With
@@ -239,7 +240,7 @@ def main():
         drifts = {sign: model_part(part, environment["vdd"], sweep)["mean"]
                   for sign, sweep in part["drift_sweeps"].items()}
         half_step = None
-        if not environment["seed"]:
+        if not nominal_path:
             scale, sweeps = simulate_half_step(environment, environment["folder"], part)
             half_step = (scale, {code: model_part(part, environment["vdd"], sweep) for code, sweep in sweeps.items()})
         values = report(environment, nominal_path, part, figures, drifts, half_step)

@@ -253,7 +253,7 @@ CI run's typical search and convert runs.
 The accuracy and resolution rows come from the sensor model (model/sensor.py), which takes every
 parameter from block simulations that the model bench (benches/model.py) runs at the corner and
 mismatch sample being judged, with opamp1 and trim_dac extracted and the bridge, FIR-DAC and bias
-from their schematics. Three decks run for each part, and a fourth in the nominal run
+from their schematics. Four decks run for each part
 (model/blocks.py):
 
 - The trim deck holds the bridge at each of the 16 trim codes, and one FIR-DAC all ones and one all
@@ -272,7 +272,7 @@ from their schematics. Three decks run for each part, and a fourth in the nomina
   the virtual grounds, from 1 Hz to 500 kHz (.noise, without KLU, which breaks .noise), at the found
   search code and at the trim DAC's codes 0 and 127. It also repeats the temperature sweep with
   IBIAS 1 % above and 1 % below its value in the search, the found code held.
-- The residual deck (nominal run only) sweeps the half-step part of section 6.2 at both of its
+- The residual deck sweeps the half-step part of section 6.2 at both of its
   neighbouring trim codes, with the main part's found code held. The search runs with the bridge
   switched out, so the part's rsil sheet does not reach it.
 

@@ -237,7 +237,146 @@ sign, and found them sound. Two faults were shown.
        (doc/failures.rst, item 26).
      - resolution row at every corner (model bench); the planted fault of a short input pair
 
-5 Status
+5 Review of the signed-off specification
+----------------------------------------
+
+With every row met or listed, the netlists, benches, waveforms and model were read again as a
+designer would read them, the whole circuit was run at points that no bench names, and the model's
+noise and accuracy paths were rerun by hand. Several rows passed because their measurement could not
+see the error that they guard, and three design faults sat under them (D21, D24, D17). A reading of
+the plan as changed for them added D29 to D33. The table gives each finding with its fix and the
+test or run that covers it. A finding whose fix is not made yet says so, and its row stands on
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D21
+     - The trim and tap switches in the bridge's arms have a gate drive that follows VDD, so their
+       on-resistance and the arm ratio do too. With the bridge and FIR-DAC balanced at VDD/3 and
+       code 8, the mean moved by -0.00181 from 1.08 to 1.32 V at slow_cold, -0.43 C. Every row
+       fits and reads at one supply.
+     - blocks the ratiometric claim
+     - None yet. The switches are to be sized against an own row, supply_sensitivity (a part
+       fitted at 1.2 V and read at 1.08 and 1.32 V moves by at most 0.03 C), with both temperature
+       ends and the end trim codes as cases (amended by D30).
+     - supply_sensitivity, listed on signoff/pending as not built
+   * - D22
+     - The function and agreement rows took a sinc-squared mean of 64 bits, which errs by
+       0.13 % FS rms and 0.40 % FS at worst, so an error of about 0.6 % FS (2.6 C) could pass
+       function_typical and the agreement row could not resolve 1.8 C. The expected value also
+       followed the run's own common mode.
+     - margin
+     - The window mean is the first integrator's charge balance: the FIR-DAC's tap states over the
+       window and the change of V1 over the V1 step of one unit, fitted in the same run with the
+       charge that reaches C_int1 after the next edge. The sinc-squared mean is printed beside it.
+       The expected value is the balance at VDD/3, and the common mode's distance from VDD/3 is
+       printed (doc/failures.rst, item 31).
+     - function_typical, function_corners and agreement (CI_D22); known-answer tests in
+       tests/test_convert.py fail on a swapped sign, a factor of 2 in the step or the taps, and a
+       missing column
+   * - D23
+     - The start-up row judged each node against its own mean just before the release and ended
+       there, so it could not exceed the window: nodes with time constants of 30 and 60 us gave
+       48.0 and 48.9 us. The row also watched an unused mirror's drain.
+     - blocks the startup row
+     - The unused mirror is removed. The row watches the three bias branches' currents and both
+       output common modes against their means before the search's last strobe, over a window from
+       VDD's minimum past the release, with the search's SHORT and SAMPLE cycles left unjudged
+       (doc/failures.rst, item 32).
+     - startup row (CI_D23); tests/test_measure.py gives 117.2 and 213.2 us for the 30 and 60 us
+       nodes, which fail
+   * - D24
+     - Phase 2 rises 137 ps after the comparator's strobe at typical, while the StrongARM needs
+       460 to 1010 ps to decide, so integrator2 moves V2 inside the decision; 2 of 43 decisions
+       went against the sign of V1 + V2.
+     - margin
+     - None yet. Phase 2 is to wait for the comparator's decision with margin at every corner,
+       together with D18's clocking redesign.
+     - wrong_decisions on the convert bench, listed on signoff/pending as not built
+   * - D25
+     - The trim step is IBIAS/64 times R while the opamp's own offset does not scale with IBIAS, so
+       after a search at 25 C a 5 % change of IBIAS moves a +3.9 mV part by 197 uV (0.11 C).
+     - margin
+     - The pin table requires IBIAS to hold within 1 % after the search over temperature and
+       supply, which moves the largest correction by about 40 uV. The model reads every part with
+       IBIAS 1 % above and below its value in the search.
+     - temperature_error (CI_D25); the datasheet's pin table
+   * - D26
+     - The resolution came from one seeded draw of synthesised noise, low among the estimator's
+       spread (4.32 to 5.24 mK over 40 sets), with nothing below 1 Hz and no record length stated;
+       the bias cell's noise through the trim was hidden at code 64.
+     - margin
+     - The figure is the expected value from the .noise spectrum through the response of a 10 ms
+       conversion and the removal of a 1 s record's mean, with flicker noise continued below 1 Hz
+       at its own slope, at the found code and codes 0 and 127, the worst taken. A seeded run
+       stays printed as a check. opamp1's flicker noise is left for release 1.1
+       (doc/failures.rst, item 33).
+     - resolution row (CI_D26); tests/test_model.py against white noise and a random walk in closed
+       form
+   * - D27
+     - The accuracy samples were seeded by the sample alone and centred on typical, so every corner
+       held the same 10 parts and the half-step trim residual was never set up at slow_cold or
+       fast_hot (-0.173 C at fast_hot when set up). The datasheet claimed that the least-squares
+       fit is the best a two-point calibration can approach.
+     - margin
+     - Draws centred on the corner's sheets, seeded by corner and sample; the half-step part read
+       with both neighbouring codes in every corner's nominal run; ``make accuracy-sweep`` at the
+       three corners; the datasheet names the least-squares fit and gives the two-point
+       calibrations beside it (doc/failures.rst, item 34).
+     - temperature_error (CI_D27); doc/accuracy_sweep.rst
+   * - D28
+     - The sign-off takes about 480 CPU minutes, 64 minutes on 8 cores, against CI's 30-minute
+       aim. Every lever that keeps what the specification fixes saves at most 30 to 50 CPU minutes;
+       the two that would save more change the 32 cycles before each read or the clock's source
+       impedance.
+     - margin
+     - The 30-minute aim is recorded as out of reach (README, section 2.2). CI is held to 75
+       minutes on 8 cores, every new bench is short, and the model deck's eighth search operating
+       point, which only printed, is gone.
+     - the wall time that .ci/run prints (CI_D28)
+   * - D29
+     - The 1 mK budget credited a larger input pair with its higher gm, while its flicker noise
+       follows the gate area: a pair of 480/7 um gives 0.70 to 0.79 mK, not 0.55 mK, and a 7 um
+       channel in weak inversion adds 23 to 30 degrees of lag that the kit's model leaves out.
+     - blocks resolution_stretch
+     - Planned for release 1.1: the pair about 3,400 um2 a side at most 3 um long, and the budget
+       rebalanced to 0.90 mK.
+     - resolution_stretch, which gates nothing and is missed
+   * - D30
+     - An identical always-on switch in the opposite arm cancels D21's error only at 22 C, because
+       the arm ratio moves from 0.63 to 1.55 over temperature; the worst case falls by 30 %.
+     - blocks supply_sensitivity by that route
+     - The matching option is dropped; the switches are to be sized against the row.
+     - supply_sensitivity, not built
+   * - D31
+     - With EN low the IP would still draw about 15 uA: the bridge, three VDD/2 references and the
+       logic's flip-flops clocked in reset.
+     - blocks the power-down row of release 1.1
+     - Planned with the digital output: EN opens the bridge, turns off every reference and mirror
+       and gates CLK at the core and the logic.
+     - the power-down bench of release 1.1, not built
+   * - D32
+     - The deck had 798 PSP devices against 800, and release 1.1 adds more, while the search state's
+       evaluations scale with the count.
+     - margin
+     - The unused mirror is gone (797 devices). The bridge's static decode is to move into the
+       logic, and each block's extracted count is recorded when it is drawn.
+     - cost_devices (CI_D32)
+   * - D33
+     - Raising EN with RST_N high restarts the search 34 us after EN, inside the 50 us of
+       start-up.
+     - margin
+     - Planned with the digital output: the logic holds its reset for 50 CLK cycles after EN rises.
+     - the power-down and logic benches of release 1.1, not built
+
+6 Status
 --------
 
 Every whole-circuit bench runs to its end at the three locked corners, and so do all 30 of the
@@ -246,11 +385,15 @@ steps at most 100 ns (doc/failures.rst, item 23); the offset row is met at every
 finds its code in 239.5 cycles at every corner, and the planted offsets of ``make search-offsets``
 come back within half a step (doc/search_offsets.rst). The trim codes 0 and 15 find the same code at
 fast_hot (doc/search_trim_codes.rst). With D19's fix the first integrator's peak is inside its row at
-every corner. The sensor model now carries D6: the temperature_error row runs at three corners with
-ten samples each, and ``make accuracy-sweep`` records the spread corners and the trim residual in
-doc/accuracy_sweep.rst. D20, found by the model, was fixed in opamp1 before the resolution row was
-met. D17 stands as a margin item. D18's cost rows stand on signoff/pending: the convert bench counts
-its switching instants, 18.3 to 32.7 a period against 12, and the analysis of doc/failures.rst,
-item 24, puts the budget beyond this clocking. The sign-off fits CI's two hours because the
-whole-circuit decks use KLU, which removed the matrix factorisation's 45 % of the CPU
-(doc/failures.rst, item 21).
+every corner. D20, found by the model, was fixed in opamp1 before the resolution row was met. D17
+stands as a margin item, with its crossed corner on signoff/pending. D18's cost rows stand on
+signoff/pending: the convert bench counts its switching instants, 18.3 to 32.7 a period against 12,
+and the analysis of doc/failures.rst, item 24, puts the budget beyond this clocking. The sign-off
+fits CI's time because the whole-circuit decks use KLU, which removed the matrix factorisation's
+45 % of the CPU (doc/failures.rst, item 21).
+
+The evidence of section 5 is in place for D22, D23 and D25 to D28: the conversion rows read the
+charge balance, the start-up row can fail, the resolution is an expected value at the worst of three
+codes, and the accuracy samples and fixed cases follow the corner. D21, D24 and D29 to D33 are design
+changes of the next work, and the rows that they need (supply_sensitivity, wrong_decisions) stand
+on signoff/pending as not built.

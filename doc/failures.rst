@@ -381,3 +381,91 @@ removed the other's file and stopped with a missing file, which counts as no cat
 script points Python's temporary folder at a folder of its own before it loads the library. The
 drawn polygons and labels of both blocks are unchanged (compared flattened against the previous
 scripts' output).
+
+31 The conversion rows read the quantisation error of a 64-bit window
+---------------------------------------------------------------------
+
+function_typical, function_corners and agreement took a sinc-squared mean of the 64 converted bits,
+which errs by 0.13 % FS rms and 0.40 % FS at worst from quantisation alone, so an error of the
+design up to about 0.6 % FS could pass (design review D22). The window mean is now the first
+integrator's charge balance: the FIR-DAC's state averaged over each cycle, read from the switch gates
+of its four taps, less the change of V1 across the window over the V1 step of one unit. The step is
+fitted in the same run from V1's change each cycle. A straight-line fit read the step 1.2 % low with
+0.74 mV of residual, because about 1.2 % of a cycle's charge reaches C_int1 only after the next edge
+(0.4 to 1.8 % over the corners and temperatures). The fit now carries that late charge as a term in
+the state held at each edge, which left 0.02 to 0.04 mV of residual (0.23 mV at fast_hot). A fit on
+the 64-cycle window alone fails when the loop sits in a tone, in which the state does not change
+(31 of the 64 cycles at typical), so the step is fitted from 4 cycles after READY. The expected value
+is now the balance at the design's VDD/3 instead of the run's own common mode, whose distance from
+VDD/3 is printed (1.6 to 3.3 mV). At typical the error fell from 0.262 to 0.006 % FS, and a 32, 48
+or 64-cycle window moves the charge-balance mean by at most 1e-5 where the sinc-squared mean moved
+by 0.01 (runs build/convert/typical_v3, slow_cold, fast_hot of 2026-12-21).
+
+32 The start-up row could not fail
+----------------------------------
+
+settle_time took each signal's final value as its mean over the last microsecond before RST_N
+rises and ended its window there, so a node still drifting at the release was judged against
+itself: nodes settling with time constants of 30 and 60 us reported 48.0 and 48.9 us (design review
+D23). The row also watched the node voltages of the weak-inversion mirrors, where a 2 % band is
+about 30 % in current, and the comparator's mirror, whose drain nothing used. The mirror was
+removed. The row now watches the channel currents of the bias cell's three output mirrors, saved
+from the PSP instances without adding anything to the netlist, and both opamps' output common
+modes. Their final values are the means over the 8 cycles before the search's last strobe, and the
+window runs from VDD reaching its minimum to there. A final value from the conversion set-up was
+tried first, and failed every run, because opamp2's output common mode sits 5.6 % higher in
+conversion than in the search state. Judging every sample after the release reported about 240 us,
+because opamp1's common mode drops inside each SHORT cycle and overshoots for about 4 us after it,
+so samples are not judged while SHORT or SAMPLE is high or within 8 us after SHORT falls. The
+earlier 17.1 us at typical came from the ib_trim node voltage, while that branch's current was
+within 0.06 % (run build/startup/search_typical_2 of 2026-12-21: 13.7 us, set by opamp1's common
+mode).
+
+33 The resolution was one seeded draw
+-------------------------------------
+
+The model synthesised noise from the .noise spectrum with seeds 1 to 8 at every corner, a set that
+lies low among the estimator's spread (4.32 to 5.24 mK over 40 sets), with nothing slower than 1 Hz
+in the synthesised record, and without the record length stated (design review D26). The figure is
+now the expected value computed from the spectrum through the response of one conversion and the
+removal of a 1 s record's mean, with flicker noise continued below 1 Hz at its own slope, and the
+noise deck runs at the found code and at the trim DAC's codes 0 and 127. The figure rose from 4.46
+to 4.89 mK at typical. Two traps were met on the way. .noise from 1 Hz to 500 kHz at five points a
+decade ends at 398 kHz, so the spectrum's last value is held up to half the clock. An operating
+point solved from zero costs about 1,000 iterations of gmin stepping in the model's decks, so the
+later decks start from a .nodeset of the sensor deck's last point; a node set written after the ac
+analysis holds the small-signal solution and made every later point fall back to gmin stepping, and
+a sweep that starts at -40 C from the 125 C point fell back too, so the node set is written right
+after the sweep and the sweeps run down from 125 C.
+
+34 The accuracy samples were narrow and the same at every corner
+----------------------------------------------------------------
+
+Each mismatch sample's sheets were seeded by the sample number alone and centred on the typical
+sheets, so the 30 runs held 10 parts, the same at every corner, and only trim codes 2 to 10 were
+chosen; the half-step trim residual, the largest item of the budget, was never set up at slow_cold
+or fast_hot (design review D27). The draws are now centred on the corner's own sheets and seeded by
+the corner's name and the sample, and every run adds the part with IBIAS moved by 1 % either way
+after the search and the same part with its arm ratio moved half a trim step off, read with both
+neighbouring codes. The half-step case ran at first in each corner's nominal run alone, where it
+was the worst case (0.152, 0.159 and 0.166 C), but the CI run of 9bae5b4 showed that a row with
+mismatch samples judges the samples only, so its figure (0.120, 0.133 and 0.178 C at worst) did not
+hold the case. Every run, the samples included, now carries it. ``make accuracy-sweep`` at slow_cold and fast_hot set up parts whose arm ratio lies
+beyond the 16 trim codes (rsil -14 % with rhigh +25 % around the slow corner's sheets, and the
+reverse around the fast one's, 6.75 and 5.25 sigma from the typical sheet), which stop at code 15
+or 0 and read -0.506 and +0.668 C. The trim's range is set for three sigma about the typical sheets,
+and the kit's corner already holds three sigma of the same spread, so these parts are beyond the
+kit's spread; doc/accuracy_sweep.rst lists them beside the worst of the parts inside the trim's
+range.
+
+35 The swing bench fell back to a transient operating point
+-----------------------------------------------------------
+
+signoff noted in every run that the swing bench's operating point had converged only through
+ngspice's transient fallback. The starting point converges by gmin stepping; the fallback came at
+slow_cold only, at sweep points where the requested V1 (up to 1.2 V) exceeded VDD (1.08 V) and the
+ideal load current pushed an output past its rail. The sweep now ends at 1.2 V or VDD, whichever is
+lower. A sweep to VDD at every corner removed it at slow_cold but brought two fallbacks at fast_hot,
+where the output common mode is 10 mV below VDD/2, and a load that softens past the rails did not
+converge at all. The swing figures are the same to the last digit at all three corners (runs
+build/startup/swing_before and swing_after of 2026-12-21).

@@ -26,7 +26,7 @@ The IP's pins are listed below.
 | Pin | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
-| IBIAS | input | 1 uA sourced into the pin |
+| IBIAS | input | 1 uA sourced into the pin; after the search it must hold within 1 % over temperature and supply, because the offset trim's step follows it |
 | CLK | input | 1 MHz, 50 % duty |
 | RST_N | input | active low, asserted asynchronously, released on CLK, held low for at least 50 us after VDD reaches 1.08 V |
 | TRIM[3:0] | input | static batch trim of the bridge |
@@ -121,7 +121,7 @@ listed below; a run uses one core.
 | Bench | Simulated | Wall time a run | Runs in the sign-off |
 |---|---|---|---|
 | search | 324 us | 7.5 to 9.3 min (median 8.3) | 33 |
-| convert | 390 us, then an operating point | 17.7 to 18.5 min | 3 |
+| convert | 390 us, then 12 us of the bridge and FIR-DAC alone | 17.7 to 18.5 min | 3 |
 | agreement | 390 us, then the model's block runs | 18.9 to 19.7 min | 3 |
 | model | .dc, .op, .ac and .noise of the blocks, then the model | 1.6 to 2.3 min | 33, and 3 more for the planted fault |
 | loops | .ac | 1.7 to 2.2 min | 3, and 3 more for the planted fault |
@@ -159,13 +159,15 @@ The project needs `signoff`, the sign-off command installed on this machine, wit
 Verilog 13, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, and the IHP SG13G2 kit under
 `$PDK_ROOT`. Only `SIGNOFF PASS`, the last line of
 `signoff run`, is a sign-off. `SIGNOFF OPEN` means that every failing item is listed in
-signoff/pending, which CI prints. CI runs `bash .ci/run`, which installs the Python packages, builds the
-logic and the layouts and runs `make check`.
+signoff/pending, which CI prints. `make sim`, `make test` and `make check` first install from PyPI
+the Python packages that the project imports (numpy, scipy, pytest, gdstk, klayout) where one is
+missing, so the two commands above do the whole set-up on a new machine. CI runs `bash .ci/run`,
+which checks the tools and runs `make check`, and prints its wall time.
 
 ## 4 Documents
 
 doc/datasheet.rst describes the IP, its pins, operation, blocks and curves; doc/design_review.rst is the
-review table (D1 to D20); doc/failures.rst keeps each design failure with its cause and fix;
+review table (D1 to D33); doc/failures.rst keeps each design failure with its cause and fix;
 doc/search_offsets.rst, doc/search_trim_codes.rst, doc/crossed_corners.rst and doc/accuracy_sweep.rst
 record the review's sweeps. The two search sweeps were run before C_int1 became 45 pF a side and before opamp1's sinks
 and input pair were lengthened for noise (doc/failures.rst, item 26), and were not run again. Their
