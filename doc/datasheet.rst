@@ -211,24 +211,24 @@ The README's table gives every row of the specification at each corner.
      - Value
    * - Supply current while converting
      - 61.5 uA (52.0 uA at slow_cold, 75.8 uA at fast_hot)
-   * - Bitstream mean against the resistor balance
-     - 0.26 % FS (0.17 and 0.04 % FS at slow_cold and fast_hot)
+   * - Bitstream mean against the resistor balance, charge balance over 64 cycles
+     - 0.006 % FS (0.009 and 0.001 % FS at slow_cold and fast_hot)
    * - Search time, reset release to READY
      - 239.5 cycles at every corner
-   * - Start-up, VDD minimum to biases and common modes within 2 %
-     - 17.1 us (13.6 to 23.7 us over the corners)
+   * - Start-up, VDD minimum to bias currents and common modes within 2 %
+     - 13.7 us (11.4 to 15.8 us over the corners)
    * - First-opamp offset after the search, 10 mismatch samples a corner
-     - -72.3 to 42.0 uV over the 30 runs
+     - -59.1 to 56.8 uV over the 30 runs
    * - First-integrator peak, differential
      - 0.21 V (0.16 V at slow_cold, 0.36 V at fast_hot)
    * - First-integrator phase margin
      - 75.9 deg (72.8 to 76.8 deg over the corners)
-   * - Temperature error after the fit, model, 10 samples a corner
-     - 0.19 C at worst over the 33 runs (section 6.2)
-   * - Resolution in 10 ms, model with noise from .noise
-     - 4.46 mK (4.36 to 4.46 mK over the corners, section 6.3)
+   * - Temperature error after the least-squares fit, model, 10 samples a corner
+     - 0.183 C at worst over the 30 samples, with the half-step and IBIAS cases (section 6.2)
+   * - Resolution in 10 ms, 1 s record, model with noise from .noise
+     - 4.89 mK (4.80 to 4.89 mK over the corners, section 6.3)
    * - Model against transistors, bitstream mean
-     - 0.21 to 0.40 % FS at -40, 25 and 125 C (section 6.4)
+     - 0.001 to 0.006 % FS at -40, 25 and 125 C (section 6.4)
 
 The first curve is the start-up search at typical: the supply ramp, RST_N released 50 us after VDD
 reaches 1.08 V, the first opamp's differential output in the search, which SHORT resets at each
@@ -312,13 +312,12 @@ the search made at 25 C, over these cases of the part being judged:
 - the part itself;
 - the part with IBIAS 1 % above and 1 % below its value in the search, fitted at the search's IBIAS
   and read at the moved one (the pin requirement of section 2);
-- in the nominal run of every corner, a part whose rsil arms are scaled so that the production
-  test's target lies halfway between two trim codes, read once with each. Ten random parts rarely
-  come near a half-step residual, which is the largest item of the accuracy budget.
+- the same part with its rsil arms scaled so that the production test's target lies halfway
+  between two trim codes, read once with each. Ten random parts rarely come near a half-step
+  residual, which is the largest item of the accuracy budget, so every run carries it.
 
-The figures are listed below for each corner, from the model runs build/model/t4_typical,
-build/model/slow_cold and build/model/fast_hot of 2026-12-21. The two-point columns are the worst
-over the same cases.
+The row judges the ten mismatch samples of each corner. The nominal parts are listed below for each
+corner, from the CI run. The two-point columns are the worst over the same cases.
 
 .. list-table::
    :header-rows: 1
@@ -359,9 +358,10 @@ calibration leaves more than the least-squares fit on every curve above, and a c
 and 125 C exceeds 0.3 C at typical and slow_cold, so the 0.3 C of the row holds for the least-squares
 fit only.
 
-Ten mismatch samples at fast_hot (run build/model/fast_hot_samples) gave 0.044 to 0.178 C, with
-trim codes 3 to 7 and search codes 53 to 76. The IBIAS drift added at most 0.004 C to any of them,
-and the two-point calibrations left at most 0.254 C (-40 and 125 C) and 0.314 C (25 and 125 C).
+The ten mismatch samples of each corner, which the row judges, gave 0.139 to 0.169 C at typical,
+0.142 to 0.175 C at slow_cold and 0.146 to 0.183 C at fast_hot in the CI run, the half-step case the
+worst in 29 of the 30. The IBIAS drift added at most 0.006 C to any of them, and the two-point
+calibrations left at most 0.295 C (-40 and 125 C) and 0.428 C (25 and 125 C).
 
 The curves below are the model's bitstream mean and its error after the fit at each corner, the
 nominal part in bold and the ten samples thin. Both come from ``doc/plots.py`` on the CI run's
@@ -409,7 +409,7 @@ proportion to the code's distance from 64, and the worst of the three is the fig
 the loop with noise synthesised from the spectrum, two records of 1 s, is printed as a check
 (resolution_check_mk); one record scatters by about 7 %.
 
-The figures are listed below for each corner, from the same model runs as section 6.2.
+The figures are listed below for each corner, from the CI run's nominal runs.
 
 .. list-table::
    :header-rows: 1
@@ -448,15 +448,15 @@ The figures are listed below for each corner, from the same model runs as sectio
      - 0.00508 /K
 
 The quantisation adds 0.07 mK at typical and 0.02 mK at the other corners. The mismatch moves the
-noise as well: the ten samples at fast_hot of section 6.2 gave 4.62 to 5.08 mK, and two of them
-exceed 5 mK, which the resolution row, judged on the nominal part, does not see. The flicker noise's slope
+noise as well: in the CI run the ten samples of each corner gave 4.66 to 5.26, 4.26 to 5.07 and 4.62 to
+5.08 mK, and four of the 30 exceed 5 mK, which the resolution row, judged on the nominal part, does
+not see (listed on signoff/pending). The flicker noise's slope
 at 1 Hz is -1.00 at every corner. At typical, in the 1 to 10 Hz band, opamp1's input pair gives 50 %
 of the noise power, its common-mode injectors 32 %, its folding sinks 12 % and its loads 4 %, while
 the bridge and FIR-DAC resistors give about 2 % (run build/model_n3 of 2026-12-21, the same design).
 The curve below gives the expected resolution against the conversion time at typical, with a 1 s
 record and without the quantisation. Beyond about 5 ms the flicker noise dominates and a longer
-conversion gains little: 5.9 mK at 1 ms, 5.2 mK at 5 ms and 4.0 mK at 50 ms (run
-build/model/t4_typical).
+conversion gains little: 5.9 mK at 1 ms, 5.2 mK at 5 ms and 4.1 mK at 50 ms (CI run).
 
 .. image:: resolution_vs_time.png
    :width: 60 %
@@ -466,28 +466,33 @@ build/model/t4_typical).
 
 The agreement bench (benches/agreement.py) runs the convert set-up on transistors at the centre trim
 code and then the model at the same corner, temperature and code, with the model's search made at
-that temperature. The table gives the two bitstream means, the transistor mean over 64 cycles and the
-model's over a 10 ms conversion, from the CI run.
+that temperature. The transistor mean is the first integrator's charge balance over the 64
+converting cycles, and the model's is a 10 ms sinc-squared conversion. The table gives both, with
+the sinc-squared mean of the same 64 transistor bits as a cross-check, from the CI run.
 
 .. list-table::
    :header-rows: 1
 
    * - Temperature
-     - Transistors
+     - Transistors, charge balance
+     - Transistors, sinc-squared over 64 bits
      - Model
-     - Difference
+     - Difference, charge balance
    * - -40 C
+     - -0.31469
      - -0.3105
-     - -0.3148
-     - 0.21 % FS
+     - -0.31481
+     - 0.006 % FS
    * - 25 C
+     - 0.00463
      - 0.0098
-     - 0.0045
-     - 0.26 % FS
+     - 0.00451
+     - 0.006 % FS
    * - 125 C
+     - 0.43145
      - 0.4395
-     - 0.4314
-     - 0.40 % FS
+     - 0.43142
+     - 0.001 % FS
 
 7 Search logic
 --------------

@@ -278,7 +278,7 @@ signoff/pending.
        charge that reaches C_int1 after the next edge. The sinc-squared mean is printed beside it.
        The expected value is the balance at VDD/3, and the common mode's distance from VDD/3 is
        printed (doc/failures.rst, item 31).
-     - function_typical, function_corners and agreement (CI_D22); known-answer tests in
+     - function_typical, function_corners and agreement (CI run of a8d1f7b: 0.0006 to 0.0087 % FS, agreement 0.0014 to 0.0060 % FS, against 0.04 to 0.40 % FS from the sinc-squared mean); known-answer tests in
        tests/test_convert.py fail on a swapped sign, a factor of 2 in the step or the taps, and a
        missing column
    * - D23
@@ -290,7 +290,7 @@ signoff/pending.
        output common modes against their means before the search's last strobe, over a window from
        VDD's minimum past the release, with the search's SHORT and SAMPLE cycles left unjudged
        (doc/failures.rst, item 32).
-     - startup row (CI_D23); tests/test_measure.py gives 117.2 and 213.2 us for the 30 and 60 us
+     - startup row (CI run of a8d1f7b: 11.4 to 15.8 us); tests/test_measure.py gives 117.2 and 213.2 us for the 30 and 60 us
        nodes, which fail
    * - D24
      - Phase 2 rises 137 ps after the comparator's strobe at typical, while the StrongARM needs
@@ -307,7 +307,7 @@ signoff/pending.
      - The pin table requires IBIAS to hold within 1 % after the search over temperature and
        supply, which moves the largest correction by about 40 uV. The model reads every part with
        IBIAS 1 % above and below its value in the search.
-     - temperature_error (CI_D25); the datasheet's pin table
+     - temperature_error (CI run of a8d1f7b: the drift adds at most 0.006 C); the datasheet's pin table
    * - D26
      - The resolution came from one seeded draw of synthesised noise, low among the estimator's
        spread (4.32 to 5.24 mK over 40 sets), with nothing below 1 Hz and no record length stated;
@@ -318,7 +318,7 @@ signoff/pending.
        at its own slope, at the found code and codes 0 and 127, the worst taken. A seeded run
        stays printed as a check. opamp1's flicker noise is left for release 1.1
        (doc/failures.rst, item 33).
-     - resolution row (CI_D26); tests/test_model.py against white noise and a random walk in closed
+     - resolution row (CI run of a8d1f7b: 4.80 to 4.89 mK; four of the 30 mismatch samples above 5 mK, listed on signoff/pending); tests/test_model.py against white noise and a random walk in closed
        form
    * - D27
      - The accuracy samples were seeded by the sample alone and centred on typical, so every corner
@@ -330,7 +330,7 @@ signoff/pending.
        with both neighbouring codes in every corner's nominal run; ``make accuracy-sweep`` at the
        three corners; the datasheet names the least-squares fit and gives the two-point
        calibrations beside it (doc/failures.rst, item 34).
-     - temperature_error (CI_D27); doc/accuracy_sweep.rst
+     - temperature_error (CI run of a8d1f7b: 0.139 to 0.183 C over the 30 samples); doc/accuracy_sweep.rst
    * - D28
      - The sign-off takes about 480 CPU minutes, 64 minutes on 8 cores, against CI's 30-minute
        aim. Every lever that keeps what the specification fixes saves at most 30 to 50 CPU minutes;
@@ -340,7 +340,7 @@ signoff/pending.
      - The 30-minute aim is recorded as out of reach (README, section 2.2). CI is held to 75
        minutes on 8 cores, every new bench is short, and the model deck's eighth search operating
        point, which only printed, is gone.
-     - the wall time that .ci/run prints (CI_D28)
+     - the wall time that .ci/run prints (3,512 s in the CI run of a8d1f7b)
    * - D29
      - The 1 mK budget credited a larger input pair with its higher gm, while its flicker noise
        follows the gate area: a pair of 480/7 um gives 0.70 to 0.79 mK, not 0.55 mK, and a 7 um
@@ -368,7 +368,7 @@ signoff/pending.
      - margin
      - The unused mirror is gone (797 devices). The bridge's static decode is to move into the
        logic, and each block's extracted count is recorded when it is drawn.
-     - cost_devices (CI_D32)
+     - cost_devices (797 in the CI run of a8d1f7b)
    * - D33
      - Raising EN with RST_N high restarts the search 34 us after EN, inside the 50 us of
        start-up.

@@ -39,75 +39,76 @@ states under reset, in the search and in conversion are in the datasheet, sectio
 ## 2 Results
 
 The table gives every row of the specification and the project's own rows, with the value at each
-corner. The figures come from one CI run, `bash .ci/run` on a clean clone of commit 0dc6532 on
-2026-12-21 (02:47 to 03:52 UTC, 8 cores), which took 3,863 s (the "CI run" below). Every row was met
-or is listed on signoff/pending, and opamp1 and trim_dac ended SIGNOFF PASS, but hutcal ended SIGNOFF
-FAIL on its faults check: two planted faults that draw opamp1 were built at once and collided in the
-kit's PCell library (doc/failures.rst, item 30). The next commit gives each layout script a temporary
-folder of its own and leaves every drawn polygon unchanged; its faults check was run on a clean clone
-(section 2.1). "Extracted" means opamp1 and trim_dac from their capacitance-only extraction and every
-other block from its schematic. offset and temperature_error are ranges over the ten mismatch samples
-at each corner; every other figure is the nominal run. Every row that is not met is on
-signoff/pending.
+corner. The figures come from one CI run, `bash .ci/run` on a clean clone of commit a8d1f7b on
+2026-12-21 (11:32 to 12:30 UTC, 8 cores, an empty HOME), which took 3,512 s and ended green (the "CI
+run" below): hutcal SIGNOFF OPEN with every failing item on signoff/pending, opamp1 and trim_dac
+SIGNOFF PASS, and all three planted faults of hutcal caught. "Extracted" means opamp1 and trim_dac
+from their capacitance-only extraction and every other block from its schematic. offset and
+temperature_error are ranges over the ten mismatch samples at each corner, which the rows judge;
+every other figure is the nominal run. Every row that is not met is on signoff/pending.
 
 | Row | Limit | typical | slow_cold | fast_hot | From | Run |
 |---|---|---|---|---|---|---|
-| offset | -150 to 150 uV, 10 samples a corner | -30.2 to 27.3 | -72.3 to 42.0 | -33.9 to 35.8 | extracted | CI run |
+| offset | -150 to 150 uV, 10 samples a corner | -39.3 to 31.3 | -59.1 to 56.8 | -39.3 to 35.7 | extracted | CI run |
 | search_time | at most 256 cycles | 239.5 | 239.5 | 239.5 | extracted | CI run |
-| startup | at most 50 us | 17.1 | 13.6 | 23.7 | extracted | CI run |
+| startup | at most 50 us | 13.7 | 11.4 | 15.8 | extracted | CI run |
 | phase_margin | at least 55 deg | 75.9 | 76.8 | 72.8 | extracted | CI run |
 | swing_low | at most 0.2 V | 0.048 | 0.058 | 0.065 | extracted | CI run |
 | swing_high | at most 0.2 V | 0.072 | 0.057 | 0.105 | extracted | CI run |
 | phase_margin_cm1 | at least 45 deg | 76.5 | 78.5 | 71.0 | extracted | CI run |
 | phase_margin_2 | at least 45 deg | 89.2 | 90.2 | 89.0 | schematic | CI run |
 | phase_margin_cm2 | at least 45 deg | 65.1 | 68.0 | 63.8 | schematic | CI run |
-| function_typical | at most 1 % FS | 0.262 | | | extracted | CI run |
-| function_corners | at most 2 % FS | 0.262 | 0.174 | 0.042 | extracted | CI run |
+| function_typical | at most 1 % FS | 0.0061 | | | extracted | CI run |
+| function_corners | at most 2 % FS | 0.0061 | 0.0087 | 0.0006 | extracted | CI run |
 | supply_current | at most 120 uA | 61.5 | | | extracted | CI run (52.0 and 75.8 uA at the other corners) |
-| agreement | at most 1 % FS | 0.213, 0.263, 0.402 at -40, 25, 125 C | | | model and extracted | CI run |
-| temperature_error | at most 0.3 C, 10 samples a corner | 0.022 to 0.173 | 0.023 to 0.152 | 0.023 to 0.189 | model, extracted opamp1 and trim_dac | CI run |
-| resolution | at most 5 mK | 4.46 | 4.36 | 4.43 | model, noise from .noise (an estimate) | CI run |
-| resolution_stretch | at most 1 mK (stretch) | 4.46 | 4.36 | 4.43 | model | gates nothing, missed |
+| agreement | at most 1 % FS | 0.0058, 0.0060, 0.0014 at -40, 25, 125 C | | | model and extracted | CI run |
+| temperature_error | at most 0.3 C, 10 samples a corner | 0.139 to 0.169 | 0.142 to 0.175 | 0.146 to 0.183 | model, extracted opamp1 and trim_dac | CI run |
+| resolution | at most 5 mK | 4.89 | 4.80 | 4.83 | model, expected value from .noise (an estimate) | CI run |
+| resolution_stretch | at most 1 mK (stretch) | 4.89 | 4.80 | 4.83 | model | gates nothing, missed |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | | RTL in Icarus | CI run |
 | flow_routing | 0 violations | 0 | | | flow | CI run |
 | flow setup and hold slack | at least 0 ns | slow 19.05 and 0.376, fast 19.60 and 0.130 | | | flow, 5 % derate | CI run |
 | v1_peak (own) | at most 0.476 V | 0.210 | 0.162 | 0.361 | extracted | CI run; 0.631 V at one crossed corner, listed on signoff/pending (doc/crossed_corners.rst) |
 | tail_headroom (own) | at least 0.1 V | | 0.239 | | extracted | CI run |
 
-The bitstream means of the convert bench were 0.0098, -0.359 and 0.615, over 64 cycles after 16 of
-settling. temperature_error is the range of the ten samples' worst errors at each corner; the nominal
-runs gave 0.016, 0.100 and 0.135 C. opamp1 and trim_dac pass their own sign-offs (DRC clean, LVS
-matched, signoff/opamp1.toml and signoff/trim_dac.toml), and the four planted faults are caught:
-Miller capacitors too small (phase_margin), opamp1's pair drains swapped in the layout (LVS), opamp1's
-input pair drawn 0.65 um long (resolution) and the search logic taking BIT with the wrong sign
-(logic_bench).
+The conversion rows take the window mean from the first integrator's charge balance over the 64
+converting cycles: the FIR-DAC's tap states and the change of V1 over the V1 step of one unit, which
+the same run fits (0.279 V at typical). The expected value is the balance of the same kit resistors
+at VDD/3. The charge-balance means were 0.0046, -0.3628 and 0.6161 at the three corners. The
+sinc-squared means of the same 64 bits, printed beside them, err by 0.263, 0.177 and 0.041 % FS, and
+by 0.213, 0.263 and 0.402 % FS in the agreement runs, which is the quantisation error of a 64-bit
+window that the rows read before (design review D22). The common mode of the virtual grounds sat
+1.6 to 3.3 mV above VDD/3. Start-up is judged on the bias cell's three branch currents and both
+opamps' output common modes against their values at the end of the search, so a node still drifting
+at the release fails; opamp1's common mode sets the figure at every corner.
 
-### 2.1 Faults check after the fix
+The resolution is the expected value computed from the .noise spectrum for a 1 s record, at the
+worst of the found search code and the trim DAC's codes 0 and 127 (code 0 at every corner). A seeded
+run of the loop with two records, printed as a check, gave 4.89, 4.78 and 4.85 mK. The mismatch
+samples, which the row does not judge, gave 4.66 to 5.26, 4.26 to 5.07 and 4.62 to 5.08 mK, and four
+of the 30 exceed 5 mK; this is listed on signoff/pending with its cause, opamp1's flicker noise
+(design review D26). temperature_error is the worst over each part, the part with IBIAS 1 % above and below
+its value in the search, and the part with its arm ratio half a trim step off, read with both
+neighbouring codes; the half-step case sets the figure in 29 of the 30 samples. The nominal parts gave
+0.152, 0.159 and 0.166 C. After two-point calibrations, which no row judges, the samples left at most
+0.295 C (-40 and 125 C) and 0.428 C (25 and 125 C).
 
-On a clean clone of 8020de2, `signoff run signoff/hutcal.toml --only faults` built the two opamp1
-faults at the same time without a collision, and each faulted run moved its row: resolution 6.85,
-6.23 and 7.11 mK at typical, slow_cold and fast_hot with the short input pair (limit 5 mK), the first
-integrator's phase margin -8.4, -6.0 and -9.7 deg with the small Miller capacitors (limit 55 deg), and
-63,928 failures on the logic bench with BIT taken the wrong way round (limit 0). The check also starts
-a clean run of every row, about an hour long, which was stopped before it ended, so that run gave no
-verdict. The full CI run of the fixed commit was not made. The commit after it computes the
-sinc-squared weights in closed form, equal to the convolution of two boxcars that it replaces (checked
-at 10, 11, 1,000 and 10,000 taps), so the 50 ms point of the datasheet's resolution curve takes
-seconds. The last commit has the model's block runs reuse the benches' table reader and deck
-inliner in place of copies of their own; the model bench at typical, run on the CI run's netlists
-after that change, printed the CI run's figures to the last digit, and the datasheet's two model
-curves redrawn by the merged plot function came out byte for byte the same.
+opamp1 and trim_dac pass their own sign-offs (DRC clean, LVS matched, signoff/opamp1.toml and
+signoff/trim_dac.toml). The four planted faults are caught: Miller capacitors too small
+(phase_margin -9.7 to -6.0 deg), the short input pair (resolution 6.80 to 7.72 mK), opamp1's pair
+drains swapped in the layout (LVS) and the search logic taking BIT with the wrong sign (63,928
+failures on logic_bench).
 
-### 2.2 Cost
+### 2.1 Cost
 
 The plan's section 5 holds each whole-circuit bench to counted budgets, which the project's own cost
-rows judge. The counts below are from the same CI run, at the three corners' nominal runs (the
-samples' counts lie within 56 to 65 and 65 to 76 timepoints and 0.129 to 0.172 M evaluations). The
-whole circuit has 798 PSP 103 devices (budget 800).
+rows judge. The counts below are from the same CI run, at the three corners' nominal runs. The whole
+circuit has 797 PSP 103 devices (budget 800), one fewer than before since the comparator's unused
+bias mirror was removed.
 
 | State | Timepoints a us | Budget | PSP evaluations a us | Budget |
 |---|---|---|---|---|
-| RST_N low (25 to 65 us), search bench | 58.7 to 61.7 | 50 | 0.123 to 0.136 M | 0.15 M |
+| RST_N low (25 to 65 us), search bench | 58.8 to 61.7 | 50 | 0.123 to 0.136 M | 0.15 M |
 | SEARCH high (80 to 300 us), search bench | 68.1 to 70.5 | 50 | 0.147 to 0.160 M | 0.15 M |
 | conversion (64 cycles), convert bench | 286 to 318 | 150 | 0.77 to 0.88 M | 0.55 M |
 
@@ -116,22 +117,29 @@ waveforms of the 72 core nodes that swing rail to rail (benches/convert.py; doc/
 says how): 24.9 at typical, 32.7 at slow_cold and 18.3 at fast_hot, against the plan's 12. The rows
 outside their budgets are on signoff/pending with their attempts (doc/failures.rst, items 18 and 24;
 design review D18). The wall time of one run in the CI run, with up to 8 runs sharing the 8 cores, is
-listed below; a run uses one core.
+listed below, from the times of each run folder's files; a run uses one core.
 
 | Bench | Simulated | Wall time a run | Runs in the sign-off |
 |---|---|---|---|
-| search | 324 us | 7.5 to 9.3 min (median 8.3) | 33 |
-| convert | 390 us, then 12 us of the bridge and FIR-DAC alone | 17.7 to 18.5 min | 3 |
-| agreement | 390 us, then the model's block runs | 18.9 to 19.7 min | 3 |
-| model | .dc, .op, .ac and .noise of the blocks, then the model | 1.6 to 2.3 min | 33, and 3 more for the planted fault |
+| search | 324 us | 6.6 to 8.2 min (median 7.3) | 33 |
+| convert | 390 us, then 12 us of the bridge and FIR-DAC alone | 17.7 to 17.9 min | 3 |
+| agreement | 390 us, then the model's block runs | 18.6 to 19.9 min | 3 |
+| model | .dc, .op, .ac and .noise of the blocks, then the model | 1.5 to 2.7 min (median 2.0) | 33, and 3 more for the planted fault |
 | loops | .ac | 1.7 to 2.2 min | 3, and 3 more for the planted fault |
-| swing | .dc and .op | 1.5 to 5.2 min | 3 |
+| swing | .dc | 1.3 to 1.6 min | 3 |
 | logic | Icarus | 0.1 min | 1, and 1 more for the planted fault |
 | flow | OpenROAD, synthesis to route | 1.5 min | 1 |
 
-The whole sign-off of hutcal took 3,818 s of the run's 3,863 s, against the 30 minutes that CI aims
-at. On a machine with 2 cores it would need about four times as long, more than CI's two hours: the
-search state's counts would have to reach their budgets first.
+The whole sign-off of hutcal took 3,471 s of the run's 3,512 s. CI aims at 30 minutes, and that
+aim is out of reach under the specification's own benches (design review D28): the sign-off takes
+about 480 CPU minutes, most of it in the 33 search runs, whose search state alone is 77 % of a run.
+In that state the CLK edges cost 14 timepoints a us inside the 2 ns ramps and 32 in the step's
+recovery after each ramp. Every lever measured that keeps what the specification fixes (gating CLK at
+the core's one gate, the maximum step, smooth edges, the model's operating-point method) saves at
+most 30 to 50 CPU minutes, and the two that would save more would change what the specification
+fixes, the 32 cycles before each read and a clock with its source impedance. CI is therefore held to
+75 minutes on 8 cores, and every new bench is kept short. On a machine with 2 cores the sign-off
+would need about four times as long, more than CI's two hours.
 
 ## 3 Use
 
