@@ -337,7 +337,7 @@ signoff/pending.
        the two that would save more change the 32 cycles before each read or the clock's source
        impedance.
      - margin
-     - The 30-minute aim is recorded as out of reach (README, section 2.2). CI is held to 75
+     - The 30-minute aim is recorded as out of reach (README, section 2.1). CI is held to 75
        minutes on 8 cores, every new bench is short, and the model deck's eighth search operating
        point, which only printed, is gone.
      - the wall time that .ci/run prints (3,512 s in the CI run of a8d1f7b)
