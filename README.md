@@ -181,6 +181,6 @@ record the review's sweeps. The two search sweeps were run before C_int1 became 
 and input pair were lengthened for noise (doc/failures.rst, item 26), and were not run again. Their
 deck (benches/search_offset.sp) keeps the 200 ns maximum step and the 0.1 fF of cshunt with which they
 ran. The offset row itself is judged on the reworked opamp in every CI run.
-doc/accuracy_sweep.rst was run at the three corners on the work tree of 33a42d9 with the model of
-9bae5b4 before it was committed, as its "-dirty" commit says; the one later model change, the
-half-step case in every mismatch sample, does not touch the sweep's cases.
+doc/accuracy_sweep.rst was run at the three corners on the work tree of 33a42d9 while the model
+changes of 9bae5b4 were being made, before they were committed, as its "-dirty" commit says; it was
+not run again on a committed tree.
