@@ -90,11 +90,14 @@ def crossing_time(time, value, level, rising=True, after=0.0):
     raise MeasureError(f"no {direction} through {level:g} after {after:g} s")
 
 
-def crossing_times(time, value, level):
-    """Every time at which value crosses level, either way, interpolated
-    linearly."""
+def crossing_times(time, value, level, rising=None):
+    """Every time at which value crosses level, either way or, with rising
+    True or False, in that direction only, interpolated linearly."""
     above = value > level
-    index = np.flatnonzero(above[1:] != above[:-1])
+    changed = above[1:] != above[:-1]
+    if rising is not None:
+        changed &= above[1:] == rising
+    index = np.flatnonzero(changed)
     t0, t1 = time[index], time[index + 1]
     v0, v1 = value[index], value[index + 1]
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
@@ -132,15 +135,6 @@ def settle_time(time, value, start, stop, final, judged=None, tolerance=SETTLE_T
     t0, t1 = time[before], time[after]
     e0, e1 = excess[last], excess[last + 1]
     return float(t0 + e0 * (t1 - t0) / (e0 - e1) - start)
-
-
-def rising_edges(time, value, level):
-    """Times at which value rises through level, interpolated linearly."""
-    above = value > level
-    index = np.flatnonzero(~above[:-1] & above[1:])
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = value[index], value[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
 def sinc2_mean(bits):
@@ -265,7 +259,7 @@ def startup_time(table, t_min, t_release, t_ready, supply):
     signals["cm2"] = (column(table, "v(xcore.v2p)") + column(table, "v(xcore.v2n)")) / 2
 
     sample = column(table, "v(sample)")
-    strobes = rising_edges(time, sample, supply / 2)
+    strobes = crossing_times(time, sample, supply / 2, rising=True)
     strobes = strobes[(strobes > t_release) & (strobes < t_ready)]
     if not len(strobes):
         raise MeasureError("no strobe of the search between the release and READY")

@@ -88,6 +88,12 @@ def code_alters(vdd, code):
     return [f"alter vcode{bit} dc = {vdd * ((code >> bit) & 1)}" for bit in range(CODE_BITS)]
 
 
+def control(steps):
+    """The control block that runs steps and writes tables by vector name."""
+    return "\n".join([".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+                      *steps, ".endc", ".end", ""])
+
+
 def dac_state(instance, ones, vdd):
     """Hold a FIR-DAC all ones or all zeros. With ph1 high every master
     latch holds and drives its tap through the open slave. Node sets do not
@@ -140,14 +146,7 @@ Vzeron  zeron  cm  0
 {dac_state("xzero", False, vdd)}
 
 .options klu rshunt=1e12
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=9
-{chr(10).join(steps)}
-.endc
-.end
-"""
+{control(steps)}"""
 
 
 def read_trim(folder):
@@ -361,14 +360,7 @@ def conversion_deck(header, netlist, vdd, sheets, trim_code, code, noise_codes, 
 .temp {temp}
 .options rshunt=1e12
 .include {NODESET}
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=9
-{chr(10).join(steps)}
-.endc
-.end
-"""
+{control(steps)}"""
 
 
 # ============================================================================
@@ -389,14 +381,7 @@ def residual_deck(header, netlist, vdd, sheets, trim_codes, code):
 {core_lines(vdd, sheets, trim_codes[0], code)}
 .options klu rshunt=1e12
 .include {NODESET}
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=9
-{chr(10).join(steps)}
-.endc
-.end
-"""
+{control(steps)}"""
 
 
 def read_columns(path):
