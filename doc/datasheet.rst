@@ -220,13 +220,18 @@ The README's table gives every row of the specification at each corner.
    * - First-opamp offset after the search, 10 mismatch samples a corner
      - -59.1 to 56.8 uV over the 30 runs
    * - First-integrator peak, differential
-     - 0.21 V (0.16 V at slow_cold, 0.36 V at fast_hot)
+     - 0.21 V (0.16 V at slow_cold, 0.36 V at fast_hot) over the 64 cycles after 16 cycles of
+       settling; in the first cycles after READY, while the cleared delay line fills, the outputs
+       can reach the rails (D15)
    * - First-integrator phase margin
-     - 75.9 deg (72.8 to 76.8 deg over the corners)
+     - 75.9 deg (72.8 to 76.8 deg over the corners) with the bridge and FIR-DAC represented by
+       25 kohm and 0.3 pF at each virtual ground; lower with the real bridge and FIR-DAC, whose arms
+       add distributed capacitance
    * - Temperature error after the least-squares fit, model, 10 samples a corner
      - 0.183 C at worst over the 30 samples, with the half-step and IBIAS cases (section 6.2)
    * - Resolution in 10 ms, 1 s record, model with noise from .noise
-     - 4.89 mK (4.80 to 4.89 mK over the corners, section 6.3)
+     - 4.89 mK (4.80 to 4.89 mK at the three corners, each at its own temperature; above 5 mK
+       toward 125 C with typical or slow transistors, section 6.3)
    * - Model against transistors, bitstream mean
      - 0.001 to 0.006 % FS at -40, 25 and 125 C (section 6.4)
 
@@ -446,6 +451,10 @@ The figures are listed below for each corner, from the CI run's nominal runs.
      - 4.85 mK
      - 85 pA/sqrt(Hz)
      - 0.00508 /K
+
+These figures are at each corner's own temperature. With typical or slow transistors the resolution
+exceeds 5 mK toward 125 C, because the mean's sensitivity falls and opamp1's flicker noise rises with
+temperature. No row judges it there.
 
 The quantisation adds 0.07 mK at typical and 0.02 mK at the other corners. The mismatch moves the
 noise as well: in the CI run the ten samples of each corner gave 4.66 to 5.26, 4.26 to 5.07 and 4.62 to

@@ -375,6 +375,13 @@ signoff/pending.
      - margin
      - Planned with the digital output: the logic holds its reset for 50 CLK cycles after EN rises.
      - the power-down and logic benches of release 1.1, not built
+   * - D34
+     - Resolution, first-integrator peak, phase margin and swing were stated without their
+       conditions: each corner's own temperature, the settled 64-cycle window, the loop bench's
+       represented load, 60 dB at 10 uA.
+     - margin
+     - Conditions stated.
+     - datasheet, sections 5 and 6.3; README
 
 6 Status
 --------

@@ -57,9 +57,9 @@ and a model run at typical printed the CI run's figures; the full CI was not run
 | offset | -150 to 150 uV, 10 samples a corner | -39.3 to 31.3 | -59.1 to 56.8 | -39.3 to 35.7 | extracted | CI run |
 | search_time | at most 256 cycles | 239.5 | 239.5 | 239.5 | extracted | CI run |
 | startup | at most 50 us | 13.7 | 11.4 | 15.8 | extracted | CI run |
-| phase_margin | at least 55 deg | 75.9 | 76.8 | 72.8 | extracted | CI run |
-| swing_low | at most 0.2 V | 0.048 | 0.058 | 0.065 | extracted | CI run |
-| swing_high | at most 0.2 V | 0.072 | 0.057 | 0.105 | extracted | CI run |
+| phase_margin | at least 55 deg | 75.9 | 76.8 | 72.8 | extracted, with the bridge and FIR-DAC represented by 25 kohm and 0.3 pF at each virtual ground; lower with the real bridge and FIR-DAC, whose arms add distributed capacitance | CI run |
+| swing_low | at most 0.2 V | 0.048 | 0.058 | 0.065 | extracted, at 60 dB of incremental gain with 10 uA of integrating current | CI run |
+| swing_high | at most 0.2 V | 0.072 | 0.057 | 0.105 | extracted, at 60 dB of incremental gain with 10 uA of integrating current | CI run |
 | phase_margin_cm1 | at least 45 deg | 76.5 | 78.5 | 71.0 | extracted | CI run |
 | phase_margin_2 | at least 45 deg | 89.2 | 90.2 | 89.0 | schematic | CI run |
 | phase_margin_cm2 | at least 45 deg | 65.1 | 68.0 | 63.8 | schematic | CI run |
@@ -68,12 +68,12 @@ and a model run at typical printed the CI run's figures; the full CI was not run
 | supply_current | at most 120 uA | 61.5 | | | extracted | CI run (52.0 and 75.8 uA at the other corners) |
 | agreement | at most 1 % FS | 0.0058, 0.0060, 0.0014 at -40, 25, 125 C | | | model and extracted | CI run |
 | temperature_error | at most 0.3 C, 10 samples a corner | 0.139 to 0.169 | 0.142 to 0.175 | 0.146 to 0.183 | model, extracted opamp1 and trim_dac | CI run |
-| resolution | at most 5 mK | 4.89 | 4.80 | 4.83 | model, expected value from .noise (an estimate) | CI run |
+| resolution | at most 5 mK | 4.89 | 4.80 | 4.83 | model, expected value from .noise (an estimate), at each corner's own temperature; above 5 mK toward 125 C with typical or slow transistors | CI run |
 | resolution_stretch | at most 1 mK (stretch) | 4.89 | 4.80 | 4.83 | model | gates nothing, missed |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | | RTL in Icarus | CI run |
 | flow_routing | 0 violations | 0 | | | flow | CI run |
 | flow setup and hold slack | at least 0 ns | slow 19.05 and 0.376, fast 19.60 and 0.130 | | | flow, 5 % derate | CI run |
-| v1_peak (own) | at most 0.476 V | 0.210 | 0.162 | 0.361 | extracted | CI run; 0.631 V at one crossed corner, listed on signoff/pending (doc/crossed_corners.rst) |
+| v1_peak (own) | at most 0.476 V | 0.210 | 0.162 | 0.361 | extracted, over 64 cycles after 16 cycles of settling | CI run; 0.631 V at one crossed corner, listed on signoff/pending (doc/crossed_corners.rst) |
 | tail_headroom (own) | at least 0.1 V | | 0.239 | | extracted | CI run |
 
 The conversion rows take the window mean from the first integrator's charge balance over the 64
@@ -180,7 +180,7 @@ which checks the tools and runs `make check`, and prints its wall time.
 ## 4 Documents
 
 doc/datasheet.rst describes the IP, its pins, operation, blocks and curves; doc/design_review.rst is the
-review table (D1 to D33); doc/failures.rst keeps each design failure with its cause and fix;
+review table (D1 to D34); doc/failures.rst keeps each design failure with its cause and fix;
 doc/search_offsets.rst, doc/search_trim_codes.rst, doc/crossed_corners.rst and doc/accuracy_sweep.rst
 record the review's sweeps. The two search sweeps were run before C_int1 became 45 pF a side and before opamp1's sinks
 and input pair were lengthened for noise (doc/failures.rst, item 26), and were not run again. Their
