@@ -46,11 +46,12 @@ SIGNOFF PASS, and all three planted faults of hutcal caught. "Extracted" means o
 from their capacitance-only extraction and every other block from its schematic. offset and
 temperature_error are ranges over the ten mismatch samples at each corner, which the rows judge;
 every other figure is the nominal run. Every row that is not met is on signoff/pending.
-Two commits after that run change code without changing a result: the model's decks share one
-control block, and the search bench finds its strobes with the shared crossing helper. The decks'
-text was compared before and after and is byte for byte the same, the search figures recomputed
-from the CI run's own waveforms at the three corners and one sample are the same to the last digit,
-and a model run at typical printed the CI run's figures; the full CI was not run again on them.
+The last CI run, `bash .ci/run` on a clean clone of commit fc9b658 on 2026-12-22 (00:24 to 01:05
+UTC, 8 cores, an empty HOME, 2,454 s, green), holds two later code changes that change no result (the
+model's decks share one control block, and the search bench finds its strobes with the shared
+crossing helper). It gave the same figure as the CI run for every row at every corner in the table
+below, the same supply currents at the other corners, and the same three planted faults caught. The
+wall times of section 2.1 are the CI run's.
 
 | Row | Limit | typical | slow_cold | fast_hot | From | Run |
 |---|---|---|---|---|---|---|
