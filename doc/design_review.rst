@@ -379,7 +379,7 @@ signoff/pending.
      - Resolution, first-integrator peak, phase margin and swing were stated without their
        conditions: each corner's own temperature, the settled 64-cycle window, the loop bench's
        represented load, 60 dB at 10 uA.
-     - margin
+     - none (documents)
      - Conditions stated.
      - datasheet, sections 5 and 6.3; README
 
