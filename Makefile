@@ -9,7 +9,7 @@ CORNERS  := typical slow_cold fast_hot
 
 export TMPDIR ?= /tmp
 
-.PHONY: all packages rtl layout sim check test loop sizing search-offsets search-trim-codes \
+.PHONY: all packages rtl layout latchup sim check test loop sizing search-offsets search-trim-codes \
         crossed-corners logic flow model-nominal accuracy-sweep clean
 
 all: rtl layout
@@ -52,6 +52,11 @@ layout: build/layout/opamp1.gds build/layout/trim_dac.gds
 
 build/layout/%.gds: layout/%.py | packages
 	$(PYTHON) $<
+
+# every part of N+ Activ within 20 um of a substrate tie, as the kit's rule
+# LU.b is written; the kit's deck, which signoff runs, sees only whole shapes
+latchup: layout
+	$(PYTHON) layout/latchup.py build/layout/opamp1.gds build/layout/trim_dac.gds
 
 # ============================================================================
 # Simulation
@@ -98,7 +103,7 @@ accuracy-sweep: model-nominal
 test: packages
 	$(PYTHON) -m pytest -q tests
 
-check: packages rtl layout test
+check: packages rtl layout latchup test
 	$(PYTHON) model/loop.py
 	@status=0; for config in $(CONFIGS); do \
 	  start=$$(date +%s); \

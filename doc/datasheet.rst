@@ -170,7 +170,7 @@ are listed below with their PSP 103 instances in the whole-circuit deck.
      - 130 extracted (45 in the schematic)
    * - trim_dac
      - 127 unit sinks of 1 um by 100 um, centring and half units, reference, two gates a code input;
-       drawn in common centroid
+       drawn in common centroid, with a substrate tie column after every 21 or 22 strips
      - 252 extracted (164 in the schematic)
    * - opamp2, integrator2
      - folded-cascode OTA with CMFB, C_S2, C_int2, compensation capacitors, reset
@@ -188,8 +188,11 @@ are listed below with their PSP 103 instances in the whole-circuit deck.
      - SEARCH and SHORT input gates, wire loads
      - 8
 
-The layouts of the two drawn blocks are shown below (opamp1 235.6 by 172.6 um, trim_dac 317.9 by
-125.3 um).
+The layouts of the two drawn blocks are shown below (opamp1 235.6 by 172.6 um, trim_dac 330.7 by
+125.3 um). In both, every part of N+ Activ outside NWell lies within 20 um of a substrate tie, the
+kit's latch-up rule LU.b as its text reads (`make latchup`: at most 10.2 um in opamp1 and 17.8 um in
+trim_dac, where the ring and eight tie columns, each as wide as a unit strip and at the strip pitch,
+reach the middle of the 100 um strips).
 
 .. image:: opamp1_layout.png
    :width: 45 %

@@ -244,7 +244,8 @@ With every row met or listed, the netlists, benches, waveforms and model were re
 designer would read them, the whole circuit was run at points that no bench names, and the model's
 noise and accuracy paths were rerun by hand. Several rows passed because their measurement could not
 see the error that they guard, and three design faults sat under them (D21, D24, D17). A reading of
-the plan as changed for them added D29 to D33. The table gives each finding with its fix and the
+the plan as changed for them added D29 to D33, and a reading of the drawn layouts against the kit's
+latch-up rule as written added D35. The table gives each finding with its fix and the
 test or run that covers it. A finding whose fix is not made yet says so, and its row stands on
 signoff/pending.
 
@@ -382,6 +383,14 @@ signoff/pending.
      - none (documents)
      - Conditions stated.
      - datasheet, sections 5 and 6.3; README
+   * - D35
+     - The trim DAC's unit strips had substrate ties only in the ring, so the middle of each 100 um
+       strip lay up to 51.5 um from a tie, against the 20 um of the kit's rule LU.b for any portion
+       of N+ Activ. The kit's deck passed it, since it flags only a shape that no tie reaches.
+     - blocks (a kit rule)
+     - Eight tie columns in the row, a strip wide, at the strip pitch and mirror symmetric; the
+       furthest part is 17.8 um from a tie.
+     - ``make latchup`` in ``make check``, on both drawn blocks; doc/failures.rst, item 36
 
 6 Status
 --------

@@ -469,3 +469,19 @@ lower. A sweep to VDD at every corner removed it at slow_cold but brought two fa
 where the output common mode is 10 mV below VDD/2, and a load that softens past the rails did not
 converge at all. The swing figures are the same to the last digit at all three corners (runs
 build/startup/swing_before and swing_after of 2026-12-21).
+
+36 The trim DAC's unit strips were out of reach of a substrate tie
+------------------------------------------------------------------
+
+The kit's latch-up rule LU.b asks that any portion of N+ Activ in PWell lie within 20 um of a
+substrate tie. The trim DAC's row had ties only in its ring, so the middle of each 1 by 100 um unit
+strip lay up to 51.5 um from one, and 173 strips broke the rule. The kit's KLayout deck, which the
+sign-off runs, flags only an N+ shape that no grown tie touches, and each strip's ends touch the
+ring's, so DRC passed. The row now has eight tie columns, each a substrate tie as wide as a strip in
+a slot of the strip pitch, after runs of 22 strips (21 at the centre), placed mirror symmetric so
+every group's centroid stays at the row's centre and every strip still sees active 0.6 um away on
+both sides. Each column breaks for the gate strap, and no poly bridge crosses it. The furthest part
+of N+ Activ is now 17.8 um from a tie, and ``make latchup``, part of ``make check``, reads the rule as
+written on both drawn blocks. The row is 12.8 um longer (330.7 um) and the extraction holds 119 fF
+more wiring; msb_dnl is 0.0407 LSB at worst, as before (``signoff run signoff/trim_dac.toml`` on
+the committed tree and on the changed one, 2026-12-24).

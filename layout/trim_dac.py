@@ -2,6 +2,7 @@
 # trim_dac.py    trim DAC layout, unit array in common centroid
 # ----------------------------------------------------------------------------
 
+import itertools
 import math
 import os
 import sys
@@ -50,18 +51,26 @@ DUMMIES    = 2
 GATE_Y     = 50.34
 TAP        = 0.8
 
+# tie columns: a substrate tie as wide as a strip, in a slot of the strip
+# pitch, between runs of these many strips, so that every strip's active sees
+# active 0.6 um away on both sides, no part of a strip is over 18 um from a
+# tie (LU.b: 20), and the row stays mirror symmetric. Each column breaks for
+# the gate strap.
+RUNS       = [22, 22, 22, 22, 21, 22, 22, 22, 22]
+TIE_BREAK  = 0.8
+
 # routing above the row: Metal3 across, Metal2 up and down
 TRACK_Y    = 103.15
 TRACK_STEP = 0.6
 TRACKS     = ["ib", "g6", "g5", "g4", "g3", "g2", "g1", "g0", "gc", "gh"]
 BUSES      = {"outn": 109.3, "outp": 109.9, "vdd": 110.5}
-IB_GAPS    = [48, 147]
+IB_GAPS    = [50, 153]
 
 # switches, and the code inverters over them
 SWITCH_Y   = 111.8
 ROW_Y      = 118.4
 PORT_Y     = ROW_Y + 4.6
-FIRST_GAP  = 153
+FIRST_GAP  = 161
 GAP_STEP   = 4
 
 # sg13g2_inv_1 pins, from its origin
@@ -181,13 +190,19 @@ def switch_width(fingers):
 # Unit row
 # ============================================================================
 
-order = ["dummy"] * DUMMIES + unit_order() + ["dummy"] * DUMMIES
+strips = ["dummy"] * DUMMIES + unit_order() + ["dummy"] * DUMMIES
+assert sum(RUNS) == len(strips) and RUNS == RUNS[::-1]
+order = []
+for run, first in zip(RUNS, [0, *itertools.accumulate(RUNS)]):
+    order += (["tie"] if order else []) + strips[first:first + run]
 count = len(order)
 left, right = -0.8 - TAP, (count - 1) * PITCH + 1.8 + TAP
 unit = pcell("nmos", "trim_dac_unit", w="1u", l="100u", ng="1")
 
 for index, net in enumerate(order):
     x = index * PITCH
+    if net == "tie":
+        continue
     place(unit, x + 1.0, 0.0, rotation=math.pi / 2)
     box(METAL1, x, 0.23, x + 1.0, -0.9)
     if net == "dummy":
@@ -199,8 +214,10 @@ for index, net in enumerate(order):
     via2(x + 0.5, track_y(net))
 
 # gate strap, a poly bridge and contact in each gap
-unit_gaps = range(DUMMIES, count - DUMMIES - 1)
-dummy_gaps = [*range(DUMMIES - 1), *range(count - DUMMIES, count - 1)]
+pairs = list(zip(order, order[1:]))
+unit_gaps = [gap for gap, pair in enumerate(pairs) if not {"dummy", "tie"} & set(pair)]
+dummy_gaps = [gap for gap, pair in enumerate(pairs) if pair == ("dummy", "dummy")]
+assert all(gap in unit_gaps for gap in IB_GAPS) and sum(IB_GAPS) == count - 2
 for gap in [*unit_gaps, *dummy_gaps]:
     x = gap * PITCH
     box(POLY, x + 1.18, GATE_Y - 0.15, x + 1.42, GATE_Y + 0.15)
@@ -227,6 +244,16 @@ place(row_tie, right, -2.2, rotation=math.pi / 2)
 place(row_tie, right, 101.6, rotation=math.pi / 2)
 place(side_tie, left, -0.9)
 place(side_tie, right - TAP, -0.9)
+
+# tie columns, each joined to the ring at both ends
+low_tie = pcell("ptap1", "trim_dac_tie_low", w="1u", l=f"{GATE_Y - TIE_BREAK + 0.9:.3f}u")
+high_tie = pcell("ptap1", "trim_dac_tie_high", w="1u", l=f"{101.1 - GATE_Y - TIE_BREAK:.3f}u")
+for index in (index for index, net in enumerate(order) if net == "tie"):
+    x = index * PITCH
+    place(low_tie, x, -0.9)
+    place(high_tie, x, GATE_Y + TIE_BREAK)
+    box(METAL1, x - 0.05, -0.9, x + 1.05, GATE_Y - TIE_BREAK)
+    box(METAL1, x - 0.05, GATE_Y + TIE_BREAK, x + 1.05, 101.5)
 
 box(METAL1, left - 0.05, -2.25, right + 0.05, -0.9)
 box(METAL1, left - 0.05, 101.5, right + 0.05, 102.5)
@@ -375,7 +402,7 @@ library.add(top, *top.dependencies(True))
 os.makedirs(os.path.dirname(OUT), exist_ok=True)
 library.write_gds(OUT)
 (x0, y0), (x1, y1) = top.bounding_box()
-print(f"{OUT}: {count} strips, {x1 - x0:.2f} x {y1 - y0:.2f} um")
+print(f"{OUT}: {len(strips)} strips, {order.count('tie')} tie columns, {x1 - x0:.2f} x {y1 - y0:.2f} um")
 
 # picture for the documents
 if "--png" in sys.argv:

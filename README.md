@@ -154,9 +154,10 @@ Two commands cover normal work.
 | Command | What it does |
 |---|---|
 | `make sim` | the whole circuit at the typical corner: ramp, reset, search, then 16 cycles of settling and 64 of conversion, printing the bitstream mean and the resistor balance |
-| `make check` | the unit tests, the loop model and `signoff run` on every configuration in signoff/ |
+| `make check` | the latch-up tie check of the drawn layouts, the unit tests, the loop model and `signoff run` on every configuration in signoff/ |
 
-Other targets: `make layout` draws opamp1 and trim_dac into build/layout/, `make sizing` rewrites the
+Other targets: `make layout` draws opamp1 and trim_dac into build/layout/, `make latchup` checks
+that every part of their N+ Activ outside NWell lies within 20 um of a substrate tie, `make sizing` rewrites the
 gm/ID and delay tables in sizing/tables/, `make loop` prints the loop coefficients and capacitor
 ratios, `make search-offsets` and `make search-trim-codes` run the recorded search sweeps into doc/,
 `make crossed-corners` runs the loops, swing and convert benches at the crossed corners
@@ -181,7 +182,7 @@ which checks the tools and runs `make check`, and prints its wall time.
 ## 4 Documents
 
 doc/datasheet.rst describes the IP, its pins, operation, blocks and curves; doc/design_review.rst is the
-review table (D1 to D34); doc/failures.rst keeps each design failure with its cause and fix;
+review table (D1 to D35); doc/failures.rst keeps each design failure with its cause and fix;
 doc/search_offsets.rst, doc/search_trim_codes.rst, doc/crossed_corners.rst and doc/accuracy_sweep.rst
 record the review's sweeps. The two search sweeps were run before C_int1 became 45 pF a side and before opamp1's sinks
 and input pair were lengthened for noise (doc/failures.rst, item 26), and were not run again. Their
