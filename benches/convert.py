@@ -133,8 +133,10 @@ def transient_deck(header, netlist, vdd, code=TRIM_CODE):
         f".param n_clock = {first_edge + LAST_SEARCH + SETTLE + CONVERT + 4}",
         f".param t_guard = {{t_rel + {LAST_SEARCH - 4.5:g}u}}",
         f".param n_guard = {2 * (SETTLE + CONVERT + 8)}",
-        # klu: the sparse LU took 45 % of the CPU with the default solver
-        ".options klu convstep=1e3 convabsstep=1e3 cshunt=1e-16 rshunt=1e12 method=gear",
+        # klu: the sparse LU took 45 % of the CPU with the default solver;
+        # cshunt, 1 fF on every node as in the search bench, carries the
+        # Newton runaway of design review D16 (doc/failures.rst, item 37)
+        ".options klu convstep=1e3 convabsstep=1e3 cshunt=1e-15 rshunt=1e12 method=gear",
         ".control", *control, ".endc", ".end", "",
     ]
     return "\n".join(text), cost_convert

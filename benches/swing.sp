@@ -53,6 +53,12 @@ Bln      0        outn     I='10u*V(dir)*min(1, V(x)/0.1)'
 
 .options reltol=1e-5 vntol=1e-9 abstol=1e-14
 
+* The servo closes a loop of the opamp's full gain around the first point, so
+* Newton's first guess decides whether gmin stepping finds it; a start at the
+* outputs' and inputs' common modes lets it, whatever the order in which an
+* extraction lists the devices.
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(inp)={vdd/3} v(inn)={vdd/3}
+
 * ============================================================================
 * Measurement
 * ============================================================================

@@ -159,9 +159,10 @@ it added D11 to D16. The table gives each finding with its fix and the run that 
      - Newton diverges on the step after a clock edge, and ngspice 45 retries from the diverged
        iterate, so the run stops.
      - blocks every whole-circuit row
-     - gear with cshunt of 0.1 fF, and breakpoints 1 ns ahead of every edge that moves the loop and
-       0.8 to 1.2 ns into it, from bench sources that drive nothing (doc/failures.rst, items 13 to 17);
+     - gear with cshunt, and breakpoints 1 ns ahead of every edge that moves the loop and 0.8 to
+       1.2 ns into it, from bench sources that drive nothing (doc/failures.rst, items 13 to 17);
        rshunt of 1 pS (item 20) and, in the search bench, a maximum step of 100 ns (item 23).
+       cshunt is 1 fF on every node in the search and convert decks (items 29 and 37).
      - every whole-circuit bench to its end at three corners, and the search's 30 mismatch runs
 
 3 Changes to the architecture

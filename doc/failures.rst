@@ -485,3 +485,30 @@ of N+ Activ is now 17.8 um from a tie, and ``make latchup``, part of ``make chec
 written on both drawn blocks. The row is 12.8 um longer (330.7 um) and the extraction holds 119 fF
 more wiring; msb_dnl is 0.0407 LSB at worst, as before (``signoff run signoff/trim_dac.toml`` on
 the committed tree and on the changed one, 2026-12-24).
+
+37 The conversion at -40 C stopped after the trim DAC's extraction changed
+--------------------------------------------------------------------------
+
+With the tie columns of item 36, Magic lists the trim DAC's devices in another order, and the
+extraction holds 119 fF more wiring. In the CI run of 77f20ff the agreement bench's run at typical and
+-40 C stopped at 320.6 us, 94 ns after a CLK rising edge, with a time step too small and no cause
+recorded. From 300 us on, the resistor models had warned 385 times of node voltages beyond their
+range, the diverged Newton iterate of design review D16. In the last accepted points opamp2's fold
+node fn was rising at 33 V/us from 0.37 V, after the second integrator's inputs had moved 0.3 V
+apart. A copy of that run's deck stopped at the same 320.595 us, and so did the copy with itl4 of 40.
+The copy with the previous layout's extraction ran to its end, with 349 warnings, and so did copies
+with cshunt of 1 fF and with a maximum step of 100 ns, with no warning. The convert deck, which the
+convert and agreement benches share, now runs with 1 fF on every node, as the search bench has since
+item 29. In that copy the conversion took 321 timepoints a us, against 313 with the previous
+extraction and 0.1 fF.
+
+38 The swing bench fell back to a transient operating point again
+-----------------------------------------------------------------
+
+The same CI run noted the transient fallback of item 35 again, at typical: gmin and source stepping
+failed at the first point of each of the four sweeps. For a DC analysis the new trim DAC extraction
+differs from the old one only in the order of its devices, and with the old extraction the bench
+found every first point by gmin stepping. The bench now gives Newton a start at the outputs' common
+mode (VDD/2) and the inputs' (VDD/3) with .nodeset. At all three corners gmin stepping then finds
+every point, and the swing figures are the same to the last digit (``signoff sim`` of the swing bench
+at each corner, 2026-12-24).
