@@ -219,9 +219,9 @@ The README's table gives every row of the specification at each corner.
    * - Search time, reset release to READY
      - 239.5 cycles at every corner
    * - Start-up, VDD minimum to bias currents and common modes within 2 %
-     - 13.7 us (11.4 to 15.8 us over the corners)
+     - 13.7 us (11.4 to 15.9 us over the corners)
    * - First-opamp offset after the search, 10 mismatch samples a corner
-     - -59.1 to 56.8 uV over the 30 runs
+     - -49.2 to 55.7 uV over the 30 runs
    * - First-integrator peak, differential
      - 0.21 V (0.16 V at slow_cold, 0.36 V at fast_hot) over the 64 cycles after 16 cycles of
        settling; in the first cycles after READY, while the cleared delay line fills, the outputs
@@ -369,7 +369,7 @@ fit only.
 The ten mismatch samples of each corner, which the row judges, gave 0.139 to 0.169 C at typical,
 0.142 to 0.175 C at slow_cold and 0.146 to 0.183 C at fast_hot in the CI run, the half-step case the
 worst in 29 of the 30. The IBIAS drift added at most 0.006 C to any of them, and the two-point
-calibrations left at most 0.295 C (-40 and 125 C) and 0.428 C (25 and 125 C).
+calibrations left at most 0.295 C (-40 and 125 C) and 0.429 C (25 and 125 C).
 
 The curves below are the model's bitstream mean and its error after the fit at each corner, the
 nominal part in bold and the ten samples thin. Both come from ``doc/plots.py`` on the CI run's
@@ -443,7 +443,7 @@ The figures are listed below for each corner, from the CI run's nominal runs.
      - 4.72 mK
      - 4.80 mK
      - 4.79 mK
-     - 4.78 mK
+     - 4.77 mK
      - 52 pA/sqrt(Hz)
      - 0.00473 /K
    * - fast_hot
@@ -460,15 +460,15 @@ exceeds 5 mK toward 125 C, because the mean's sensitivity falls and opamp1's fli
 temperature. No row judges it there.
 
 The quantisation adds 0.07 mK at typical and 0.02 mK at the other corners. The mismatch moves the
-noise as well: in the CI run the ten samples of each corner gave 4.66 to 5.26, 4.26 to 5.07 and 4.62 to
-5.08 mK, and four of the 30 exceed 5 mK, which the resolution row, judged on the nominal part, does
+noise as well: in the CI run the ten samples of each corner gave 4.67 to 5.26, 4.26 to 5.07 and 4.62 to
+5.07 mK, and four of the 30 exceed 5 mK, which the resolution row, judged on the nominal part, does
 not see (listed on signoff/pending). The flicker noise's slope
 at 1 Hz is -1.00 at every corner. At typical, in the 1 to 10 Hz band, opamp1's input pair gives 50 %
 of the noise power, its common-mode injectors 32 %, its folding sinks 12 % and its loads 4 %, while
 the bridge and FIR-DAC resistors give about 2 % (run build/model_n3 of 2026-12-21, the same design).
 The curve below gives the expected resolution against the conversion time at typical, with a 1 s
 record and without the quantisation. Beyond about 5 ms the flicker noise dominates and a longer
-conversion gains little: 5.9 mK at 1 ms, 5.2 mK at 5 ms and 4.1 mK at 50 ms (CI run).
+conversion gains little: 5.9 mK at 1 ms, 5.2 mK at 5 ms and 4.0 mK at 50 ms (CI run).
 
 .. image:: resolution_vs_time.png
    :width: 60 %

@@ -280,7 +280,7 @@ signoff/pending.
        charge that reaches C_int1 after the next edge. The sinc-squared mean is printed beside it.
        The expected value is the balance at VDD/3, and the common mode's distance from VDD/3 is
        printed (doc/failures.rst, item 31).
-     - function_typical, function_corners and agreement (CI run of a8d1f7b: 0.0006 to 0.0087 % FS, agreement 0.0014 to 0.0060 % FS, against 0.04 to 0.40 % FS from the sinc-squared mean); known-answer tests in
+     - function_typical, function_corners and agreement (CI run of b26adcd: 0.0006 to 0.0086 % FS, agreement 0.0014 to 0.0059 % FS, against 0.04 to 0.40 % FS from the sinc-squared mean); known-answer tests in
        tests/test_convert.py fail on a swapped sign, a factor of 2 in the step or the taps, and a
        missing column
    * - D23
@@ -292,7 +292,7 @@ signoff/pending.
        output common modes against their means before the search's last strobe, over a window from
        VDD's minimum past the release, with the search's SHORT and SAMPLE cycles left unjudged
        (doc/failures.rst, item 32).
-     - startup row (CI run of a8d1f7b: 11.4 to 15.8 us); tests/test_measure.py gives 117.2 and 213.2 us for the 30 and 60 us
+     - startup row (CI run of b26adcd: 11.4 to 15.9 us); tests/test_measure.py gives 117.2 and 213.2 us for the 30 and 60 us
        nodes, which fail
    * - D24
      - Phase 2 rises 137 ps after the comparator's strobe at typical, while the StrongARM needs
@@ -309,7 +309,7 @@ signoff/pending.
      - The pin table requires IBIAS to hold within 1 % after the search over temperature and
        supply, which moves the largest correction by about 40 uV. The model reads every part with
        IBIAS 1 % above and below its value in the search.
-     - temperature_error (CI run of a8d1f7b: the drift adds at most 0.006 C); the datasheet's pin table
+     - temperature_error (CI run of b26adcd: the drift adds at most 0.006 C); the datasheet's pin table
    * - D26
      - The resolution came from one seeded draw of synthesised noise, low among the estimator's
        spread (4.32 to 5.24 mK over 40 sets), with nothing below 1 Hz and no record length stated;
@@ -320,7 +320,7 @@ signoff/pending.
        at its own slope, at the found code and codes 0 and 127, the worst taken. A seeded run
        stays printed as a check. opamp1's flicker noise is left for release 1.1
        (doc/failures.rst, item 33).
-     - resolution row (CI run of a8d1f7b: 4.80 to 4.89 mK; four of the 30 mismatch samples above 5 mK, listed on signoff/pending); tests/test_model.py against white noise and a random walk in closed
+     - resolution row (CI run of b26adcd: 4.80 to 4.89 mK; four of the 30 mismatch samples above 5 mK, listed on signoff/pending); tests/test_model.py against white noise and a random walk in closed
        form
    * - D27
      - The accuracy samples were seeded by the sample alone and centred on typical, so every corner
@@ -332,7 +332,7 @@ signoff/pending.
        with both neighbouring codes in every corner's nominal run; ``make accuracy-sweep`` at the
        three corners; the datasheet names the least-squares fit and gives the two-point
        calibrations beside it (doc/failures.rst, item 34).
-     - temperature_error (CI run of a8d1f7b: 0.139 to 0.183 C over the 30 samples); doc/accuracy_sweep.rst
+     - temperature_error (CI run of b26adcd: 0.139 to 0.183 C over the 30 samples); doc/accuracy_sweep.rst
    * - D28
      - The sign-off takes about 480 CPU minutes, 64 minutes on 8 cores, against CI's 30-minute
        aim. Every lever that keeps what the specification fixes saves at most 30 to 50 CPU minutes;
@@ -342,7 +342,7 @@ signoff/pending.
      - The 30-minute aim is recorded as out of reach (README, section 2.1). CI is held to 75
        minutes on 8 cores, every new bench is short, and the model deck's eighth search operating
        point, which only printed, is gone.
-     - the wall time that .ci/run prints (3,512 s in the CI run of a8d1f7b)
+     - the wall time that .ci/run prints (2,607 s in the CI run of b26adcd)
    * - D29
      - The 1 mK budget credited a larger input pair with its higher gm, while its flicker noise
        follows the gate area: a pair of 480/7 um gives 0.70 to 0.79 mK, not 0.55 mK, and a 7 um
@@ -370,7 +370,7 @@ signoff/pending.
      - margin
      - The unused mirror is gone (797 devices). The bridge's static decode is to move into the
        logic, and each block's extracted count is recorded when it is drawn.
-     - cost_devices (797 in the CI run of a8d1f7b)
+     - cost_devices (797 in the CI run of b26adcd)
    * - D33
      - Raising EN with RST_N high restarts the search 34 us after EN, inside the 50 us of
        start-up.
@@ -404,10 +404,13 @@ come back within half a step (doc/search_offsets.rst). The trim codes 0 and 15 f
 fast_hot (doc/search_trim_codes.rst). With D19's fix the first integrator's peak is inside its row at
 every corner. D20, found by the model, was fixed in opamp1 before the resolution row was met. D17
 stands as a margin item, with its crossed corner on signoff/pending. D18's cost rows stand on
-signoff/pending: the convert bench counts its switching instants, 18.3 to 32.7 a period against 12,
+signoff/pending: the convert bench counts its switching instants, 19.1 to 33.4 a period against 12
+(CI run of b26adcd),
 and the analysis of doc/failures.rst, item 24, puts the budget beyond this clocking. The sign-off
 fits CI's time because the whole-circuit decks use KLU, which removed the matrix factorisation's
-45 % of the CPU (doc/failures.rst, item 21).
+45 % of the CPU (doc/failures.rst, item 21). Both drawn blocks keep every part of N+ Activ within
+20 um of a substrate tie (D35; at most 17.8 um, in trim_dac), which ``make check`` checks before the
+sign-offs.
 
 The evidence of section 5 is in place for D22, D23 and D25 to D28: the conversion rows read the
 charge balance, the start-up row can fail, the resolution is an expected value at the worst of three

@@ -39,71 +39,69 @@ states under reset, in the search and in conversion are in the datasheet, sectio
 ## 2 Results
 
 The table gives every row of the specification and the project's own rows, with the value at each
-corner. The figures come from one CI run, `bash .ci/run` on a clean clone of commit a8d1f7b on
-2026-12-21 (11:32 to 12:30 UTC, 8 cores, an empty HOME), which took 3,512 s and ended green (the "CI
-run" below): hutcal SIGNOFF OPEN with every failing item on signoff/pending, opamp1 and trim_dac
-SIGNOFF PASS, and all three planted faults of hutcal caught. "Extracted" means opamp1 and trim_dac
+corner. The figures come from one CI run, `bash .ci/run` on a clean clone of commit b26adcd on
+2026-12-24 (05:36 to 06:20 UTC, 8 cores, an empty HOME), which took 2,607 s and ended green (the "CI
+run" below): both drawn layouts within the latch-up tie reach (`make latchup`), hutcal SIGNOFF OPEN
+with every failing item on signoff/pending, opamp1 and trim_dac SIGNOFF PASS, and all three planted
+faults of hutcal caught. "Extracted" means opamp1 and trim_dac
 from their capacitance-only extraction and every other block from its schematic. offset and
 temperature_error are ranges over the ten mismatch samples at each corner, which the rows judge;
 every other figure is the nominal run. Every row that is not met is on signoff/pending.
-The last CI run, `bash .ci/run` on a clean clone of commit fc9b658 on 2026-12-22 (00:24 to 01:05
-UTC, 8 cores, an empty HOME, 2,454 s, green), holds two later code changes that change no result (the
-model's decks share one control block, and the search bench finds its strobes with the shared
-crossing helper). It gave the same figure as the CI run for every row at every corner in the table
-below, the same supply currents at the other corners, and the same three planted faults caught. The
-wall times of section 2.1 are the CI run's.
 
 | Row | Limit | typical | slow_cold | fast_hot | From | Run |
 |---|---|---|---|---|---|---|
-| offset | -150 to 150 uV, 10 samples a corner | -39.3 to 31.3 | -59.1 to 56.8 | -39.3 to 35.7 | extracted | CI run |
+| offset | -150 to 150 uV, 10 samples a corner | -28.2 to 33.3 | -49.2 to 55.7 | -39.2 to 28.3 | extracted | CI run |
 | search_time | at most 256 cycles | 239.5 | 239.5 | 239.5 | extracted | CI run |
-| startup | at most 50 us | 13.7 | 11.4 | 15.8 | extracted | CI run |
+| startup | at most 50 us | 13.7 | 11.4 | 15.9 | extracted | CI run |
 | phase_margin | at least 55 deg | 75.9 | 76.8 | 72.8 | extracted, with the bridge and FIR-DAC represented by 25 kohm and 0.3 pF at each virtual ground; lower with the real bridge and FIR-DAC, whose arms add distributed capacitance | CI run |
 | swing_low | at most 0.2 V | 0.048 | 0.058 | 0.065 | extracted, at 60 dB of incremental gain with 10 uA of integrating current | CI run |
 | swing_high | at most 0.2 V | 0.072 | 0.057 | 0.105 | extracted, at 60 dB of incremental gain with 10 uA of integrating current | CI run |
 | phase_margin_cm1 | at least 45 deg | 76.5 | 78.5 | 71.0 | extracted | CI run |
 | phase_margin_2 | at least 45 deg | 89.2 | 90.2 | 89.0 | schematic | CI run |
 | phase_margin_cm2 | at least 45 deg | 65.1 | 68.0 | 63.8 | schematic | CI run |
-| function_typical | at most 1 % FS | 0.0061 | | | extracted | CI run |
-| function_corners | at most 2 % FS | 0.0061 | 0.0087 | 0.0006 | extracted | CI run |
+| function_typical | at most 1 % FS | 0.0060 | | | extracted | CI run |
+| function_corners | at most 2 % FS | 0.0060 | 0.0086 | 0.0006 | extracted | CI run |
 | supply_current | at most 120 uA | 61.5 | | | extracted | CI run (52.0 and 75.8 uA at the other corners) |
-| agreement | at most 1 % FS | 0.0058, 0.0060, 0.0014 at -40, 25, 125 C | | | model and extracted | CI run |
+| agreement | at most 1 % FS | 0.0058, 0.0059, 0.0014 at -40, 25, 125 C | | | model and extracted | CI run |
 | temperature_error | at most 0.3 C, 10 samples a corner | 0.139 to 0.169 | 0.142 to 0.175 | 0.146 to 0.183 | model, extracted opamp1 and trim_dac | CI run |
 | resolution | at most 5 mK | 4.89 | 4.80 | 4.83 | model, expected value from .noise (an estimate), at each corner's own temperature; above 5 mK toward 125 C with typical or slow transistors | CI run |
 | resolution_stretch | at most 1 mK (stretch) | 4.89 | 4.80 | 4.83 | model | gates nothing, missed |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | | RTL in Icarus | CI run |
 | flow_routing | 0 violations | 0 | | | flow | CI run |
 | flow setup and hold slack | at least 0 ns | slow 19.05 and 0.376, fast 19.60 and 0.130 | | | flow, 5 % derate | CI run |
-| v1_peak (own) | at most 0.476 V | 0.210 | 0.162 | 0.361 | extracted, over 64 cycles after 16 cycles of settling | CI run; 0.631 V at one crossed corner, listed on signoff/pending (doc/crossed_corners.rst) |
+| v1_peak (own) | at most 0.476 V | 0.210 | 0.164 | 0.361 | extracted, over 64 cycles after 16 cycles of settling | CI run; 0.631 V at one crossed corner, listed on signoff/pending (doc/crossed_corners.rst) |
 | tail_headroom (own) | at least 0.1 V | | 0.239 | | extracted | CI run |
 
 The conversion rows take the window mean from the first integrator's charge balance over the 64
 converting cycles: the FIR-DAC's tap states and the change of V1 over the V1 step of one unit, which
 the same run fits (0.279 V at typical). The expected value is the balance of the same kit resistors
-at VDD/3. The charge-balance means were 0.0046, -0.3628 and 0.6161 at the three corners. The
+at VDD/3. The charge-balance means were 0.0046, -0.3627 and 0.6161 at the three corners. The
 sinc-squared means of the same 64 bits, printed beside them, err by 0.263, 0.177 and 0.041 % FS, and
 by 0.213, 0.263 and 0.402 % FS in the agreement runs, which is the quantisation error of a 64-bit
 window that the rows read before (design review D22). The common mode of the virtual grounds sat
-1.6 to 3.3 mV above VDD/3. Start-up is judged on the bias cell's three branch currents and both
+1.6 to 3.4 mV above VDD/3. Start-up is judged on the bias cell's three branch currents and both
 opamps' output common modes against their values at the end of the search, so a node still drifting
 at the release fails; opamp1's common mode sets the figure at every corner.
 
 The resolution is the expected value computed from the .noise spectrum for a 1 s record, at the
 worst of the found search code and the trim DAC's codes 0 and 127 (code 0 at every corner). A seeded
-run of the loop with two records, printed as a check, gave 4.89, 4.78 and 4.85 mK. The mismatch
-samples, which the row does not judge, gave 4.66 to 5.26, 4.26 to 5.07 and 4.62 to 5.08 mK, and four
+run of the loop with two records, printed as a check, gave 4.89, 4.77 and 4.85 mK. The mismatch
+samples, which the row does not judge, gave 4.67 to 5.26, 4.26 to 5.07 and 4.62 to 5.07 mK, and four
 of the 30 exceed 5 mK; this is listed on signoff/pending with its cause, opamp1's flicker noise
 (design review D26). temperature_error is the worst over each part, the part with IBIAS 1 % above and below
 its value in the search, and the part with its arm ratio half a trim step off, read with both
 neighbouring codes; the half-step case sets the figure in 29 of the 30 samples. The nominal parts gave
 0.152, 0.159 and 0.166 C. After two-point calibrations, which no row judges, the samples left at most
-0.295 C (-40 and 125 C) and 0.428 C (25 and 125 C).
+0.295 C (-40 and 125 C) and 0.429 C (25 and 125 C).
 
 opamp1 and trim_dac pass their own sign-offs (DRC clean, LVS matched, signoff/opamp1.toml and
-signoff/trim_dac.toml). The four planted faults are caught: Miller capacitors too small
-(phase_margin -9.7 to -6.0 deg), the short input pair (resolution 6.80 to 7.72 mK), opamp1's pair
-drains swapped in the layout (LVS) and the search logic taking BIT with the wrong sign (63,928
-failures on logic_bench).
+signoff/trim_dac.toml). In both, every part of N+ Activ outside NWell lies within 20 um of a
+substrate tie, the kit's latch-up rule LU.b as its text reads: at most 10.2 um in opamp1 and 17.8 um
+in trim_dac (`make latchup`). The kit's deck that the sign-offs run flags only an N+ shape that no
+tie's reach touches, so it cannot see a long strip tied at its ends alone. The four planted faults
+are caught: Miller capacitors too small (phase_margin -9.7 to -6.0 deg), the short input pair
+(resolution 6.80 to 7.72 mK), opamp1's pair drains swapped in the layout (LVS) and the search logic
+taking BIT with the wrong sign (63,928 failures on logic_bench).
 
 ### 2.1 Cost
 
@@ -114,31 +112,33 @@ bias mirror was removed.
 
 | State | Timepoints a us | Budget | PSP evaluations a us | Budget |
 |---|---|---|---|---|
-| RST_N low (25 to 65 us), search bench | 58.8 to 61.7 | 50 | 0.123 to 0.136 M | 0.15 M |
+| RST_N low (25 to 65 us), search bench | 58.7 to 61.8 | 50 | 0.123 to 0.136 M | 0.15 M |
 | SEARCH high (80 to 300 us), search bench | 68.1 to 70.5 | 50 | 0.147 to 0.160 M | 0.15 M |
-| conversion (64 cycles), convert bench | 286 to 318 | 150 | 0.77 to 0.88 M | 0.55 M |
+| conversion (64 cycles), convert bench | 284 to 324 | 150 | 0.76 to 0.87 M | 0.55 M |
 
 The convert bench also counts the distinct switching instants a clock period in conversion, from the
 waveforms of the 72 core nodes that swing rail to rail (benches/convert.py; doc/failures.rst, item 24
-says how): 24.9 at typical, 32.7 at slow_cold and 18.3 at fast_hot, against the plan's 12. The rows
+says how): 25.7 at typical, 33.4 at slow_cold and 19.1 at fast_hot, against the plan's 12. The rows
 outside their budgets are on signoff/pending with their attempts (doc/failures.rst, items 18 and 24;
 design review D18). The wall time of one run in the CI run, with up to 8 runs sharing the 8 cores, is
 listed below, from the times of each run folder's files; a run uses one core.
 
 | Bench | Simulated | Wall time a run | Runs in the sign-off |
 |---|---|---|---|
-| search | 324 us | 6.6 to 8.2 min (median 7.3) | 33 |
-| convert | 390 us, then 12 us of the bridge and FIR-DAC alone | 17.7 to 17.9 min | 3 |
-| agreement | 390 us, then the model's block runs | 18.6 to 19.9 min | 3 |
-| model | .dc, .op, .ac and .noise of the blocks, then the model | 1.5 to 2.7 min (median 2.0) | 33, and 3 more for the planted fault |
-| loops | .ac | 1.7 to 2.2 min | 3, and 3 more for the planted fault |
-| swing | .dc | 1.3 to 1.6 min | 3 |
-| logic | Icarus | 0.1 min | 1, and 1 more for the planted fault |
-| flow | OpenROAD, synthesis to route | 1.5 min | 1 |
+| search | 324 us | 4.8 to 6.0 min (median 5.6) | 33 |
+| convert | 390 us, then 12 us of the bridge and FIR-DAC alone | 11.8 to 12.5 min | 3 |
+| agreement | 390 us, then the model's block runs | 12.6 to 13.7 min | 3 |
+| model | .dc, .op, .ac and .noise of the blocks, then the model | 1.0 to 1.8 min (median 1.4) | 33, and 3 more for the planted fault |
+| loops | .ac | 1.1 to 1.7 min | 3, and 3 more for the planted fault |
+| swing | .dc | 1.0 to 1.4 min | 3 |
+| logic | Icarus | 0.05 min | 1, and 1 more for the planted fault |
+| flow | OpenROAD, synthesis to route | 1.1 min | 1 |
 
-The whole sign-off of hutcal took 3,471 s of the run's 3,512 s. CI aims at 30 minutes, and that
-aim is out of reach under the specification's own benches (design review D28): the sign-off takes
-about 480 CPU minutes, most of it in the 33 search runs, whose search state alone is 77 % of a run.
+The whole sign-off of hutcal took 2,568 s of the run's 2,607 s. CI aims at 30 minutes, and that
+aim is out of reach under the specification's own benches (design review D28): the nominal and
+sample runs took about 315 CPU minutes in the CI run (the sum of the wall times above), most of it
+in the 33 search runs, whose search state (80 to 300 us) holds 80 % of a run's Newton iterations up
+to 300 us.
 In that state the CLK edges cost 14 timepoints a us inside the 2 ns ramps and 32 in the step's
 recovery after each ramp. Every lever measured that keeps what the specification fixes (gating CLK at
 the core's one gate, the maximum step, smooth edges, the model's operating-point method) saves at
