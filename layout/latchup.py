@@ -63,11 +63,6 @@ class Layers:
         return high * STEP_UM
 
 
-def unreached(path):
-    layers = Layers(path)
-    return layers.name, layers.beyond(REACH_UM)
-
-
 def main(paths):
     status = 0
     for path in paths:
