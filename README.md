@@ -47,9 +47,9 @@ faults of hutcal caught. "Extracted" means opamp1 and trim_dac
 from their capacitance-only extraction and every other block from its schematic. offset and
 temperature_error are ranges over the ten mismatch samples at each corner, which the rows judge;
 every other figure is the nominal run. Every row that is not met is on signoff/pending.
-The last CI run, `bash .ci/run` on a clean clone of commit 9ecb3fd on 2026-12-24 (06:25 to 07:07
-UTC, 8 cores, an empty HOME, 2,464 s, green), holds only the documents' update to these figures. It
-gave the same figure as the CI run for every row at every corner in the table below, the same
+The last CI run, `bash .ci/run` on a clean clone of commit fd7c5f6 on 2026-12-24 (07:08 to 07:47
+UTC, 8 cores, an empty HOME, 2,334 s, green), holds the documents' update to these figures and a
+simpler form of the latch-up check's tests and entry point. It gave the same figure as the CI run for every row at every corner in the table below, the same
 latch-up reach, and the same three planted faults caught. The wall times of section 2.1 are the CI
 run's.
 
